@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl frame test pytest signoff pending clean
+.PHONY: all rtl frame test pytest signoff pending crossings convergence clean
 
 all: frame
 
@@ -28,6 +28,13 @@ signoff: rtl
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# outside CI: block benches at the crossings of the ranges, transient figures at two tolerances
+crossings: rtl
+	$(PYTHON) crossings/run.py
+
+convergence: rtl
+	$(PYTHON) crossings/convergence.py
 
 clean:
 	rm -rf build

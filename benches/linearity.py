@@ -4,10 +4,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from model.measure import MeasureError, best_fit_inl_pct, column, crossings, figure, read_table, run_dir, sample_at
+from model.measure import MeasureError, best_fit_inl_pct, column, crossings, figure, held_read, read_table, run_dir, sample_at
 
 PRIMING_ROWS = 2
 EXPOSURES = np.arange(11) / 10
+WINDOW = 500e-9
 
 
 def main():
@@ -22,11 +23,19 @@ def main():
         raise MeasureError(f"linearity.dat: {len(rows)} rows and {len(reads)} reads, "
                            f"expected {PRIMING_ROWS + len(EXPOSURES)} of each")
 
-    # one read 100 ns into each valid window after the priming rows
-    at = reads[PRIMING_ROWS:] + 100e-9
-    if np.any(sample_at(time, range_hi, at) > 0.5 * np.max(valid)):
+    # each read averaged over its valid window after the priming rows
+    # valid stays high after the last row, so a window ends 500 ns after it opens at the latest
+    # the first and last 20 ns of a window are left out for the logic's edges
+    closes = crossings(time, valid, rising=False)
+    windows = []
+    for opens in reads[PRIMING_ROWS:]:
+        later = closes[closes > opens]
+        ends = min(later[0], opens + WINDOW) if len(later) else opens + WINDOW
+        windows.append((opens + 20e-9, ends - 20e-9))
+    starts = np.array([start for start, _ in windows])
+    if np.any(sample_at(time, range_hi, starts) > 0.5 * np.max(valid)):
         raise MeasureError("linearity.dat: a read is not in the low range")
-    output = sample_at(time, held, at)
+    output = np.array([held_read(time, held, start, stop) for start, stop in windows])
 
     # pixel swing of the brightest exposure, from after the previous read to the row start
     pd = column(table, "pd")

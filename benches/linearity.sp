@@ -60,11 +60,15 @@ vhold_on hold_on 0 pwl(0 {vdd_logic} 40n {vdd_logic} 41n 0)
 .include benches/sequencer.spice
 xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driver
 
+* KLU solves the floating hold nodes to within 0.1 mV, where the default sparse solver let them
+* wander by up to 30 mV in a valid window at ss, 3.6 V
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out_ref) v(out_sig) v(col) v(pd) v(row_sel_l) v(valid_a) v(range_l)
-tran 10n 65.4u
+tran 10n 65.6u
 let held = v(out_ref) - v(out_sig)
 let col = v(col)
 let pd = v(pd)

@@ -181,6 +181,28 @@ def sample_at(time, values, at):
     return np.interp(at, time, np.asarray(values, dtype=float))
 
 
+def held_read(time, values, start, stop, drift_limit=0.2e-3):
+    """Average of a held level over a window; a level that drifts by more than drift_limit fails."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or len(time) < 2:
+        raise MeasureError("need at least two samples of equal count")
+    if not stop > start:
+        raise MeasureError("window must end after it starts")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("window outside the record")
+
+    # the window's own samples with both ends interpolated
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window = np.interp(window_time, time, values)
+    drift = float(np.max(window) - np.min(window))
+    if drift > drift_limit:
+        raise MeasureError(f"held level drifts by {1e3 * drift:.3g} mV from {start:.4g} s to {stop:.4g} s, "
+                           f"more than {1e3 * drift_limit:.3g} mV")
+    return float(np.trapezoid(window, window_time) / (stop - start))
+
+
 def crossings(time, values, rising=True, after=None):
     """Times where a waveform crosses half its swing in one direction, later than after."""
     time = np.asarray(time, dtype=float)

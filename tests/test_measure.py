@@ -227,3 +227,28 @@ def test_noise_density_file_must_be_whole(tmp_path):
     path.write_text(" frequency onoise_r1\n 1.0 2e-9\n 2.0 2e-9\n")
     with pytest.raises(measure.MeasureError, match="onoise_spectrum"):
         bench.read_densities(path)
+
+
+def test_held_read_averages_a_flat_window():
+    time = np.linspace(0, 1e-6, 101)
+    held = 0.5 + 0.1e-3 * (time > 0.5e-6)
+    # half the window at each level
+    assert measure.held_read(time, held, 0.25e-6, 0.75e-6) == pytest.approx(0.50005, abs=2e-6)
+
+
+def test_held_read_fails_on_drift_of_either_sign():
+    time = np.linspace(0, 1e-6, 101)
+    for slope in (1e3, -1e3):
+        held = 0.5 + slope * time
+        with pytest.raises(measure.MeasureError):
+            measure.held_read(time, held, 0.2e-6, 0.6e-6)
+    # 0.1 mV over the same window passes
+    assert measure.held_read(time, 0.5 + 250 * time, 0.2e-6, 0.6e-6) == pytest.approx(0.5001, abs=1e-6)
+
+
+def test_held_read_refuses_a_window_outside_the_record():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.held_read(time, np.zeros(11), 0.5e-6, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.held_read(time, np.zeros(11), 0.6e-6, 0.5e-6)
