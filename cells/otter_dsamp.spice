@@ -40,8 +40,4 @@ xrs_n inn range_b range_node vssa sg13_hv_nmos w=1u l=0.6u ng=1 ; static in a ro
 xrs_p inn range range_node vdda sg13_hv_pmos w=1u l=0.5u ng=1 ; static in a row
 xrt_n range_node range out vssa sg13_hv_nmos w=1u l=0.6u ng=1 ; static in a row
 xrt_p range_node range_b out vdda sg13_hv_pmos w=1u l=0.5u ng=1 ; static in a row
-
-cw_inn inn vssa 10f ; est wire
-cw_out out vssa 20f ; est wire
-cw_range range_node vssa 5f ; est wire
 .ends
