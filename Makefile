@@ -1,8 +1,10 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl frame test pytest signoff pending clean
+.PHONY: all rtl layout layout-png rules frame test pytest signoff pending clean
 
 all: frame
 
@@ -12,17 +14,29 @@ build/otter_seq.vvp: rtl/otter_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+layout: build/gds/otter_dsamp.gds
+
+build/gds/otter_dsamp.gds: layout/otter_dsamp.py
+	$(KLAYOUT) -r layout/otter_dsamp.py
+
+# doc/otter_dsamp_layout.png is committed; remake it after a layout change
+layout-png: layout
+	$(KLAYOUT) -r layout/otter_dsamp_png.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/otter_dsamp.gds
+
 # whole-column read at typical, with its results table
-frame: rtl
+frame: rtl layout
 	signoff sim signoff/otter_column.toml frame --corner tt
 	cat build/signoff/otter_column.sim.frame/spec/table.md
 
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:

@@ -27,6 +27,10 @@ PORTS = ["col", "out", "vcm", "az", "az_b", "range", "range_b",
          "vbn", "vbp", "vcasn", "vcasp", "vdda", "vssa"]
 INNER = ["inn", "tail", "fold_l", "fold_r", "mirror", "top_l", "top_r", "range_node"]
 
+# the virtual ground and the switched feedback node see a shield on either side in every channel,
+# because 1 fF from inn to out is already a 1% gain error in the high range
+SENSITIVE = ["inn", "range_node"]
+
 TRACK_PITCH = 0.6
 TRUNK_PITCH = 0.8
 CAP_TRACK_PITCH = 0.7
@@ -62,7 +66,7 @@ def contacts(x1, y1, x2, y2):
 def pcell(name, params, x, y):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
-        raise SystemExit(f"otter_dsamp: no PCell {name} in SG13_dev")
+        raise RuntimeError(f"otter_dsamp: no PCell {name} in SG13_dev")
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
     return cell
 
@@ -88,6 +92,10 @@ def tap(net, kind):
 
 GAP = dict(name="gap")
 
+# a switch's source and drain straps part sideways before they climb to the channel,
+# which keeps them from running side by side past the taller devices of the row
+SPREAD = dict(spread=1.5)
+
 
 N, P = "nmosHV", "pmosHV"
 
@@ -106,10 +114,10 @@ cascodes = [
     mos("xm7a", N, 50, 1, 5, "out", "vcasn", "fold_r", "vssa"), tap("vssa", "ptap"),
     mos("xm7b", N, 50, 1, 5, "out", "vcasn", "fold_r", "vssa"),
     mos("xm6b", N, 50, 1, 5, "mirror", "vcasn", "fold_l", "vssa"),
-    dummy(N, 10, 1, "vssa"), tap("vssa", "ptap"),
-    mos("xaz_n", N, 1, 0.6, 1, "out", "az", "inn", "vssa"),
-    mos("xrs_n", N, 1, 0.6, 1, "inn", "range_b", "range_node", "vssa"),
-    mos("xrt_n", N, 1, 0.6, 1, "range_node", "range", "out", "vssa"),
+    dummy(N, 10, 1, "vssa"), tap("vssa", "ptap"), GAP,
+    mos("xrt_n", N, 1, 0.6, 1, "range_node", "range", "out", "vssa") | SPREAD, GAP,
+    mos("xaz_n", N, 1, 0.6, 1, "out", "az", "inn", "vssa") | SPREAD, GAP,
+    mos("xrs_n", N, 1, 0.6, 1, "inn", "range_b", "range_node", "vssa") | SPREAD, GAP,
     tap("vssa", "ptap"),
 ]
 
@@ -130,10 +138,10 @@ supply = [
     dummy(P, 8, 4, "vdda"),
     mos("xm8", P, 8, 4, 1, "top_l", "mirror", "vdda", "vdda"),
     mos("xm9", P, 8, 4, 1, "top_r", "mirror", "vdda", "vdda"),
-    dummy(P, 8, 4, "vdda"), tap("vdda", "ntap"),
-    mos("xaz_p", P, 1, 0.5, 1, "out", "az_b", "inn", "vdda"),
-    mos("xrs_p", P, 1, 0.5, 1, "inn", "range", "range_node", "vdda"),
-    mos("xrt_p", P, 1, 0.5, 1, "range_node", "range_b", "out", "vdda"),
+    dummy(P, 8, 4, "vdda"), tap("vdda", "ntap"), GAP,
+    mos("xrt_p", P, 1, 0.5, 1, "range_node", "range_b", "out", "vdda") | SPREAD, GAP,
+    mos("xaz_p", P, 1, 0.5, 1, "out", "az_b", "inn", "vdda") | SPREAD, GAP,
+    mos("xrs_p", P, 1, 0.5, 1, "inn", "range", "range_node", "vdda") | SPREAD, GAP,
     tap("vdda", "ntap"),
 ]
 
@@ -162,9 +170,9 @@ def cap_kind(row, column):
     return CORE[row - 1][column - 1]
 
 
-# placement state
-channels = []           # (layer, y, {net: [x, ...]})
-cap_channels = []       # (y of first track, {net: [x, ...]})
+# straps: (y, net or None for a shield, x of each stub)
+channels = []
+cap_channels = []
 
 
 def place_row(items, x0, y0, well_groups):
@@ -197,7 +205,13 @@ def place_row(items, x0, y0, well_groups):
         gates = shapes_of(cell, POLY)
         for index, stripe in enumerate(stripes):
             net = item["s"] if index % 2 == 0 else item["d"]
-            up.setdefault(net, []).append((x + stripe.center().x, y0 + stripe.top))
+            stub_x, stub_y = x + stripe.center().x, y0 + stripe.top
+            if "spread" in item:
+                offset = item["spread"] * (1 if index % 2 else -1)
+                rect(M1, stub_x - 0.08, stub_y - 0.05, stub_x + 0.08, stub_y + 0.5)
+                rect(M1, stub_x, stub_y + 0.3, stub_x + offset, stub_y + 0.5)
+                stub_x, stub_y = stub_x + offset, stub_y + 0.3
+            up.setdefault(net, []).append((stub_x, stub_y))
 
         # gate bar under the fingers
         left = x + gates[0].left
@@ -215,132 +229,187 @@ def place_row(items, x0, y0, well_groups):
         extents.append((x, x + max(box.right for box in activ), item))
         x += max(box.right for box in activ) + 1.0
 
-    right_edge = x - 1.0
-    rect(THICK_OXIDE, x0 - 1.0, y0 - 1.0, right_edge + 1.0, y0 + height + 0.6)
+    rect(THICK_OXIDE, x0 - 1.0, y0 - 1.0, x, y0 + height + 0.6)
 
     for net in well_groups:
         members = [extent for extent in extents if extent[2].get("b", extent[2].get("net")) == net]
         rect(NWELL, members[0][0] - 0.65, y0 - 0.9, members[-1][1] + 0.65, y0 + height + 0.65)
 
     # gate channel below, source and drain channel above
-    nets_down = sorted(down)
-    for rank, net in enumerate(nets_down):
+    order = track_order(down)
+    for rank, net in enumerate(order):
         track = y0 - 1.4 - rank * TRACK_PITCH
-        for stub_x, stub_y in down[net]:
+        stubs = down.get(net, [])
+        for stub_x, stub_y in stubs:
             rect(M1, stub_x - 0.08, track, stub_x + 0.08, stub_y + 0.05)
             square(M1, stub_x, track, 0.31)
             square(VIA1, stub_x, track, 0.19)
-        channels.append((track, net, [stub_x for stub_x, _ in down[net]]))
-    bottom = y0 - 1.4 - (len(nets_down) - 1) * TRACK_PITCH - 0.15
+        channels.append((track, net, [stub_x for stub_x, _ in stubs]))
 
-    nets_up = sorted(up)
-    for rank, net in enumerate(nets_up):
+    order = track_order(up)
+    for rank, net in enumerate(order):
         track = y0 + height + 1.1 + rank * TRACK_PITCH
-        for stub_x, stub_y in up[net]:
+        stubs = up.get(net, [])
+        for stub_x, stub_y in stubs:
             rect(M1, stub_x - 0.08, stub_y - 0.05, stub_x + 0.08, track)
             square(M1, stub_x, track, 0.31)
             square(VIA1, stub_x, track, 0.19)
-        channels.append((track, net, [stub_x for stub_x, _ in up[net]]))
-    ceiling = y0 + height + 1.1 + (len(nets_up) - 1) * TRACK_PITCH + 0.15
-    return bottom, ceiling, right_edge
+        channels.append((track, net, [stub_x for stub_x, _ in stubs]))
+    return y0 + height + 1.1 + (len(order) - 1) * TRACK_PITCH + 0.15
+
+
+def track_order(nets):
+    """quiet nets first, then each sensitive net between two grounded shields (None)"""
+    order = sorted(net for net in nets if net not in SENSITIVE)
+    sensitive = [net for net in SENSITIVE if net in nets]
+    for net in sensitive:
+        order += [None, net]
+    if sensitive:
+        order.append(None)
+    return order
 
 
 def row_depth(items):
     """space that the gate channel needs below a row"""
     gate_nets = {item["g"] for item in items if "g" in item}
-    return 1.4 + (len(gate_nets) - 1) * TRACK_PITCH + 0.15
+    return 1.4 + (len(track_order(gate_nets)) - 1) * TRACK_PITCH + 0.15
 
 
-def place_cap(x, y, size, top_net, bottom_net, tracks):
+def place_cap(x, y, size, top_net, bottom_net, below, above):
     pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
 
-    # bottom plate tab
-    bottom_y = tracks[bottom_net]
-    rect(M5, x + 0.2, bottom_y - 0.3, x + 0.8, y - 0.55)
+    # bottom plate up to the channel above
+    bottom_y = above[bottom_net]
+    rect(M5, x + 0.2, y + size + 0.55, x + 0.8, bottom_y + 0.3)
     square(M4, x + 0.5, bottom_y, 0.38)
     square(VIA4, x + 0.5, bottom_y, 0.19)
 
-    # top plate tab through TopVia1 onto its own Metal5 strip
+    # top plate down through TopVia1 onto a Metal5 strip, to the channel below
     centre = x + size - 0.3 - 0.82
     via_y = y - 1.3
     rect(TOP_METAL1, centre - 0.82, via_y - 0.63, centre + 0.82, y + 1.0)
     square(TOP_VIA1, centre, via_y, 0.42)
-    top_y = tracks[top_net]
+    top_y = below[top_net]
     rect(M5, centre - 0.4, top_y - 0.3, centre + 0.4, via_y + 0.4)
     square(M4, centre, top_y, 0.38)
     square(VIA4, centre, top_y, 0.19)
-    return [(bottom_net, x + 0.5), (top_net, centre)]
+
+    plate = pya.DBox(x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
+    tab = pya.DBox(centre - 0.82, via_y - 0.63, centre + 0.82, y + 1.0)
+    return plate, tab, (bottom_net, x + 0.5), (top_net, centre)
 
 
 def place_cap_row(units, x0, y0):
-    """units: (size, top net, bottom net, pitch); MIM bottoms at y0"""
-    nets = sorted({net for unit in units for net in unit[1:3]})
-    tracks = {net: y0 - 2.4 - rank * CAP_TRACK_PITCH for rank, net in enumerate(nets)}
+    """units: (size, top net, bottom net, pitch); MIM bottoms at y0; returns the top of the channel above"""
+    order = track_order({unit[1] for unit in units})
+    below_levels = [(net, y0 - 2.4 - rank * CAP_TRACK_PITCH) for rank, net in enumerate(order)]
+    size = max(unit[0] for unit in units)
+    bottom_nets = sorted({unit[2] for unit in units})
+    above_levels = [(net, y0 + size + 1.6 + rank * CAP_TRACK_PITCH) for rank, net in enumerate(bottom_nets)]
+    below = {net: level for net, level in below_levels if net}
+    above = dict(above_levels)
+
     taps = {}
     x = x0
     for size, top_net, bottom_net, pitch in units:
-        for net, tap_x in place_cap(x, y0, size, top_net, bottom_net, tracks):
+        plate, tab, *connections = place_cap(x, y0, size, top_net, bottom_net, below, above)
+        keepout.insert(pya.Box.from_dbox(plate.enlarged(1.64, 1.64) * (1 / layout.dbu)))
+        keepout.insert(pya.Box.from_dbox(tab.enlarged(1.64, 1.64) * (1 / layout.dbu)))
+        for net, tap_x in connections:
             taps.setdefault(net, []).append(tap_x)
         x += pitch
-    for net, track in tracks.items():
-        cap_channels.append((track, net, taps[net]))
-    return y0 - 2.4 - (len(nets) - 1) * CAP_TRACK_PITCH - 0.15
+    for net, track in below_levels + above_levels:
+        cap_channels.append((track, net, taps.get(net, [])))
+    return above_levels[-1][1] + 0.15
 
 
 def cap_row_depth(units):
-    nets = {net for unit in units for net in unit[1:3]}
-    return 2.4 + (len(nets) - 1) * CAP_TRACK_PITCH + 0.15
+    order = track_order({unit[1] for unit in units})
+    return 2.4 + (len(order) - 1) * CAP_TRACK_PITCH + 0.15
 
 
 # floorplan, bottom to top
-trunk_nets = PORTS + INNER
-x_devices = len(trunk_nets) * TRUNK_PITCH + 2.0
-trunk_x = {net: 1.0 + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
+# quiet nets have their trunks on the left, inn and range_node on the right between shields,
+# so no other net's strap crosses theirs
+quiet_nets = [net for net in PORTS + INNER if net not in SENSITIVE]
+x_devices = len(quiet_nets) * TRUNK_PITCH + 2.0
+trunk_x = {net: 1.0 + index * TRUNK_PITCH for index, net in enumerate(quiet_nets)}
 
 y = row_depth(sinks) + 0.5
-_, ceiling, _ = place_row(sinks, x_devices, y, [])
+ceiling = place_row(sinks, x_devices, y, [])
 y = ceiling + 1.0 + row_depth(cascodes)
-_, ceiling, _ = place_row(cascodes, x_devices, y, [])
+ceiling = place_row(cascodes, x_devices, y, [])
 
 y = ceiling + 1.5 + row_depth(pair + supply)
-_, ceiling, _ = place_row(pair + [GAP] + supply, x_devices, y, ["tail", "vdda"])
+ceiling = place_row(pair + [GAP] + supply, x_devices, y, ["tail", "vdda"])
 y = ceiling + 1.5 + row_depth(cascodes_p)
-_, ceiling, _ = place_row(cascodes_p + [GAP] + cascodes_p_right, x_devices, y, ["top_l", "top_r"])
+ceiling = place_row(cascodes_p + [GAP] + cascodes_p_right, x_devices, y, ["top_l", "top_r"])
 
-pitch = UNIT + 2.0
+# capacitor array with a grounded TopMetal1 grid between the units
+keepout = pya.Region()
+pitch = UNIT + 5.0
+array_bottom = None
 for row in range(5):
     units = []
     for column in range(5):
         top_net, bottom_net = UNITS[cap_kind(row, column)]
         units.append((UNIT, top_net, bottom_net, pitch))
     y = ceiling + 1.0 + cap_row_depth(units)
-    place_cap_row(units, x_devices, y)
-    ceiling = y + UNIT + 0.6
+    if array_bottom is None:
+        array_bottom = y
+    ceiling = place_cap_row(units, x_devices, y)
+
+array_right = x_devices + 4 * pitch + UNIT + 2.5
+grid = pya.Region(pya.Box.from_dbox(pya.DBox(x_devices - 2.5, array_bottom - 3.6, array_right, ceiling - 0.5) * (1 / layout.dbu)))
+grid -= keepout
+grid = grid.sized(-820).sized(820)
+top.shapes(layout.layer(*TOP_METAL1)).insert(grid)
+for column in range(1, 5):
+    gap_x = x_devices + column * pitch - 2.5
+    square(TOP_VIA1, gap_x, array_bottom - 2.4, 0.42)
+    square(M5, gap_x, array_bottom - 2.4, 0.8)
+    square(M4, gap_x, array_bottom - 2.4, 0.38)
+    square(VIA4, gap_x, array_bottom - 2.4, 0.19)
 
 # load capacitor above the array
 load = [(18.26, "out", "vssa", 0.0)]
-y = ceiling + 3.0 + cap_row_depth(load)
+y = ceiling + 1.0 + cap_row_depth(load)
 place_cap_row(load, x_devices, y)
-ceiling = y + 18.26 + 0.6
 
 # trunks and straps
+right_edge = max(array_right, max(max(stubs) for _, _, stubs in channels if stubs)) + 2.0
+shield_x = [right_edge + index * 2 * TRUNK_PITCH for index in range(len(SENSITIVE) + 1)]
+for index, net in enumerate(SENSITIVE):
+    trunk_x[net] = shield_x[index] + TRUNK_PITCH
+
 reach = {}
-for track, net, stubs in channels:
-    start = trunk_x[net]
-    rect(M2, start - 0.2, track - 0.15, max(stubs) + 0.2, track + 0.15)
-    square(VIA2, start, track, 0.19)
-    reach.setdefault(net, []).append(track)
-for track, net, stubs in cap_channels:
-    start = trunk_x[net]
-    rect(M4, start - 0.2, track - 0.15, max(stubs) + 0.2, track + 0.15)
-    square(M3, start, track, 0.38)
-    square(VIA3, start, track, 0.19)
-    reach.setdefault(net, []).append(track)
+for straps, layer, via, via_pads in ((channels, M2, VIA2, [M2]), (cap_channels, M4, VIA3, [M3])):
+    for track, net, stubs in straps:
+        if net is None:
+            start, end = trunk_x["vssa"], shield_x[-1]
+            for x in shield_x:
+                square(via, x, track, 0.19)
+                for pad in via_pads + [M3]:
+                    square(pad, x, track, 0.38)
+            net = "vssa"
+        elif net in SENSITIVE:
+            start, end = min(stubs), trunk_x[net]
+        else:
+            start, end = trunk_x[net], max(stubs)
+        rect(layer, start - 0.2, track - 0.15, end + 0.2, track + 0.15)
+        square(via, trunk_x[net], track, 0.19)
+        square(M3, trunk_x[net], track, 0.38)
+        reach.setdefault(net, []).append(track)
+
+low = min(level for levels in reach.values() for level in levels)
+high = max(level for levels in reach.values() for level in levels)
+for x in shield_x:
+    rect(M3, x - 0.15, low - 0.2, x + 0.15, high + 0.2)
 
 for net, x in trunk_x.items():
     tracks = reach.get(net)
     if not tracks:
-        raise SystemExit(f"otter_dsamp: net {net} reaches no device")
+        raise RuntimeError(f"otter_dsamp: net {net} reaches no device")
     low, high = min(tracks), max(max(tracks), min(tracks) + 1.0)
     rect(M3, x - 0.15, low - 0.2, x + 0.15, high + 0.2)
     if net in PORTS:
