@@ -30,6 +30,7 @@ INNER = ["inn", "tail", "fold_l", "fold_r", "mirror", "top_l", "top_r", "range_n
 # the virtual ground and the switched feedback node see a shield on either side in every channel,
 # because 1 fF from inn to out is already a 1% gain error in the high range
 SENSITIVE = ["inn", "range_node"]
+UPWARD = ["range_node"]
 
 TRACK_PITCH = 0.6
 TRUNK_PITCH = 0.8
@@ -93,7 +94,8 @@ def tap(net, kind):
 GAP = dict(name="gap")
 
 # a switch's source and drain straps part sideways before they climb to the channel,
-# which keeps them from running side by side past the taller devices of the row
+# which keeps them from running side by side past the taller devices of the row;
+# drain and source are swapped where that puts like nets next to each other
 SPREAD = dict(spread=1.5)
 
 
@@ -115,9 +117,9 @@ cascodes = [
     mos("xm7b", N, 50, 1, 5, "out", "vcasn", "fold_r", "vssa"),
     mos("xm6b", N, 50, 1, 5, "mirror", "vcasn", "fold_l", "vssa"),
     dummy(N, 10, 1, "vssa"), tap("vssa", "ptap"), GAP,
-    mos("xrt_n", N, 1, 0.6, 1, "range_node", "range", "out", "vssa") | SPREAD, GAP,
-    mos("xaz_n", N, 1, 0.6, 1, "out", "az", "inn", "vssa") | SPREAD, GAP,
-    mos("xrs_n", N, 1, 0.6, 1, "inn", "range_b", "range_node", "vssa") | SPREAD, GAP,
+    mos("xrt_n", N, 1, 0.6, 1, "out", "range", "range_node", "vssa") | SPREAD, GAP,
+    mos("xaz_n", N, 1, 0.6, 1, "inn", "az", "out", "vssa") | SPREAD, GAP,
+    mos("xrs_n", N, 1, 0.6, 1, "range_node", "range_b", "inn", "vssa") | SPREAD, GAP,
     tap("vssa", "ptap"),
 ]
 
@@ -139,9 +141,9 @@ supply = [
     mos("xm8", P, 8, 4, 1, "top_l", "mirror", "vdda", "vdda"),
     mos("xm9", P, 8, 4, 1, "top_r", "mirror", "vdda", "vdda"),
     dummy(P, 8, 4, "vdda"), tap("vdda", "ntap"), GAP,
-    mos("xrt_p", P, 1, 0.5, 1, "range_node", "range_b", "out", "vdda") | SPREAD, GAP,
-    mos("xaz_p", P, 1, 0.5, 1, "out", "az_b", "inn", "vdda") | SPREAD, GAP,
-    mos("xrs_p", P, 1, 0.5, 1, "inn", "range", "range_node", "vdda") | SPREAD, GAP,
+    mos("xrt_p", P, 1, 0.5, 1, "out", "range_b", "range_node", "vdda") | SPREAD, GAP,
+    mos("xaz_p", P, 1, 0.5, 1, "inn", "az_b", "out", "vdda") | SPREAD, GAP,
+    mos("xrs_p", P, 1, 0.5, 1, "range_node", "range", "inn", "vdda") | SPREAD, GAP,
     tap("vdda", "ntap"),
 ]
 
@@ -284,28 +286,37 @@ def place_cap(x, y, size, top_net, bottom_net, below, above):
     square(M4, x + 0.5, bottom_y, 0.38)
     square(VIA4, x + 0.5, bottom_y, 0.19)
 
-    # top plate down through TopVia1 onto a Metal5 strip, to the channel below
+    # top plate through TopVia1 onto a Metal5 strip, down to the channel below,
+    # or up for range_node so that its strap never shares a channel with inn
     centre = x + size - 0.3 - 0.82
-    via_y = y - 1.3
-    rect(TOP_METAL1, centre - 0.82, via_y - 0.63, centre + 0.82, y + 1.0)
+    if top_net in below:
+        via_y = y - 1.3
+        tab = pya.DBox(centre - 0.82, via_y - 0.63, centre + 0.82, y + 1.0)
+        top_y = below[top_net]
+        strip_end = via_y + 0.4
+    else:
+        via_y = y + size + 1.3
+        tab = pya.DBox(centre - 0.82, y + size - 1.0, centre + 0.82, via_y + 0.63)
+        top_y = above[top_net]
+        strip_end = via_y - 0.4
+    rect(TOP_METAL1, tab.left, tab.bottom, tab.right, tab.top)
     square(TOP_VIA1, centre, via_y, 0.42)
-    top_y = below[top_net]
-    rect(M5, centre - 0.4, top_y - 0.3, centre + 0.4, via_y + 0.4)
+    rect(M5, centre - 0.4, top_y, centre + 0.4, strip_end)
+    rect(M5, centre - 0.4, top_y - 0.3, centre + 0.4, top_y + 0.3)
     square(M4, centre, top_y, 0.38)
     square(VIA4, centre, top_y, 0.19)
 
     plate = pya.DBox(x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
-    tab = pya.DBox(centre - 0.82, via_y - 0.63, centre + 0.82, y + 1.0)
     return plate, tab, (bottom_net, x + 0.5), (top_net, centre)
 
 
 def place_cap_row(units, x0, y0):
     """units: (size, top net, bottom net, pitch); MIM bottoms at y0; returns the top of the channel above"""
-    order = track_order({unit[1] for unit in units})
+    order = track_order({unit[1] for unit in units} - set(UPWARD))
     below_levels = [(net, y0 - 2.4 - rank * CAP_TRACK_PITCH) for rank, net in enumerate(order)]
     size = max(unit[0] for unit in units)
-    bottom_nets = sorted({unit[2] for unit in units})
-    above_levels = [(net, y0 + size + 1.6 + rank * CAP_TRACK_PITCH) for rank, net in enumerate(bottom_nets)]
+    order = track_order({unit[2] for unit in units} | ({unit[1] for unit in units} & set(UPWARD)))
+    above_levels = [(net, y0 + size + 2.4 + rank * CAP_TRACK_PITCH) for rank, net in enumerate(order)]
     below = {net: level for net, level in below_levels if net}
     above = dict(above_levels)
 
@@ -324,14 +335,14 @@ def place_cap_row(units, x0, y0):
 
 
 def cap_row_depth(units):
-    order = track_order({unit[1] for unit in units})
+    order = track_order({unit[1] for unit in units} - set(UPWARD))
     return 2.4 + (len(order) - 1) * CAP_TRACK_PITCH + 0.15
 
 
 # floorplan, bottom to top
-# quiet nets have their trunks on the left, inn and range_node on the right between shields,
-# so no other net's strap crosses theirs
-quiet_nets = [net for net in PORTS + INNER if net not in SENSITIVE]
+# inn has its trunk on the right between shields, so no other net's strap crosses it
+RIGHT = ["inn"]
+quiet_nets = [net for net in PORTS + INNER if net not in RIGHT]
 x_devices = len(quiet_nets) * TRUNK_PITCH + 2.0
 trunk_x = {net: 1.0 + index * TRUNK_PITCH for index, net in enumerate(quiet_nets)}
 
@@ -378,8 +389,8 @@ place_cap_row(load, x_devices, y)
 
 # trunks and straps
 right_edge = max(array_right, max(max(stubs) for _, _, stubs in channels if stubs)) + 2.0
-shield_x = [right_edge + index * 2 * TRUNK_PITCH for index in range(len(SENSITIVE) + 1)]
-for index, net in enumerate(SENSITIVE):
+shield_x = [right_edge + index * 2 * TRUNK_PITCH for index in range(len(RIGHT) + 1)]
+for index, net in enumerate(RIGHT):
     trunk_x[net] = shield_x[index] + TRUNK_PITCH
 
 reach = {}
@@ -392,7 +403,7 @@ for straps, layer, via, via_pads in ((channels, M2, VIA2, [M2]), (cap_channels, 
                 for pad in via_pads + [M3]:
                     square(pad, x, track, 0.38)
             net = "vssa"
-        elif net in SENSITIVE:
+        elif net in RIGHT:
             start, end = min(stubs), trunk_x[net]
         else:
             start, end = trunk_x[net], max(stubs)
