@@ -39,3 +39,23 @@ Floating amplifier input in the small-signal benches
 ----------------------------------------------------
 
 The amplifier's input and the held reference node have no dc path when their switches are open, so .op and .noise fail or read a wrong bias. The ds_amp_loop and readout_noise benches hold those switch gates just at the edge of conduction with a bench replica nMOS at 100 pA, which gives a dc path of a few hundred MOhm with its corner near 1 kHz. Its noise is listed on its own line and is counted in the total.
+
+Coupling from inn in the first drawn amplifier
+----------------------------------------------
+
+The first drawing of otter_dsamp passed DRC and LVS, but its extraction held 28.5 fF from inn to out and 34.8 fF from out to range_node, against the 100 fF of Cf1. Both add to the high-range feedback capacitor, which by the capacitor ratio alone is a gain error of more than 20%, and that layout was not simulated. Every net ran in one channel in name order, so inn and out were neighbours over about 100 um, and the top plates of neighbouring capacitor units faced each other 2.6 um apart. Grounded straps on both sides of inn and range_node in every channel brought the two couplings to 3.4 fF and 4.4 fF, and a grounded TopMetal1 grid between the units, the inn trunk moved to the right edge between grounded trunks, range_node strapped upward away from inn, and the switches' source and drain straps parted sideways brought them to 1.08 fF (0.76 fF of it inside the Cf1 unit) and 0.48 fF from inn to range_node. With that layout the gain bench gives 3.965 (high) and 0.9986 (low) at tt from the extracted amplifier, against 3.998 and 1.0007 from the schematic. A first version of the grounded straps in the capacitor channels drew only one of them, because the straps were keyed by net name and the shields shared one key.
+
+KLayout exits with 0 on SystemExit
+----------------------------------
+
+Under `klayout -zz -r`, a script that raises SystemExit with a message ends with exit status 0 and prints nothing, so make took a failed layout run for a good one and left the old GDS in place. layout/otter_dsamp.py and layout/otter_dsamp_png.py raise RuntimeError instead, which KLayout reports with exit status 1.
+
+Loop bench with undrawn neighbours
+----------------------------------
+
+The otter_dsamp configuration first reused benches/ds_amp_loop.sp, which biases the amplifier with otter_bias and loads it with otter_hold. signoff failed the row because those two cells have no layout in a configuration of kind analog. benches/dsamp_loop.sp builds the same bias legs and the hold stage's input from kit devices in the bench, so the drawn amplifier is the only project cell there.
+
+Planted tie fault passed by the kit's deck
+------------------------------------------
+
+With the sink row's inner substrate ties left out, part of xm4b lies 23.5 um from a tie, yet the kit's DRC passed the layout. Its LU.b flags only an N+ area that does not touch the 20 um reach of any tie, and the long N+ of xm4b touches it at one end. The fault sink_row_ties is therefore judged by the own rule script, which checks every part of the N+.
