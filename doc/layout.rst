@@ -95,7 +95,29 @@ signoff/otter_dsamp.toml (kind analog) judges the drawn cell: DRC with the kit's
 | own rules (layout/rules.py)     | pass, LU.b 14.96 um          | make rules                                          |
 +---------------------------------+------------------------------+-----------------------------------------------------+
 
-The figures of otter_column.toml with the extracted amplifier are listed in the README's results once the whole sign-off has run. Density and antenna rules are not run on this cell.
+The rows of otter_column.toml that bear most on the amplifier were run one bench and one corner at a time with `signoff sim signoff/otter_column.toml BENCH --corner CORNER -j 2 --samples 0`, with the extracted amplifier and every other block as its schematic. The 10-sample line used `--samples 10` at tt.
+
++---------------------------+----------------+------------+------------+------------+
+| figure                    | limit          | tt         | ss_cold    | ff_hot     |
++===========================+================+============+============+============+
+| readout_noise.pixel_uv    | 300 or less    | 202.45     | 168.75     | 229.07     |
++---------------------------+----------------+------------+------------+------------+
+| gain.high                 | 3.88 to 4.12   | 3.9654     | 3.9664     | 3.9636     |
++---------------------------+----------------+------------+------------+------------+
+| gain.low                  | 0.98 to 1.02   | 0.99857    | 0.99834    | 0.99877    |
++---------------------------+----------------+------------+------------+------------+
+| gain.high, 10 samples     | 3.88 to 4.12   | 3.9547 to  | not run    | not run    |
+|                           |                | 3.9754     |            |            |
++---------------------------+----------------+------------+------------+------------+
+| gain.low, 10 samples      | 0.98 to 1.02   | 0.99699 to | not run    | not run    |
+|                           |                | 1.0001     |            |            |
++---------------------------+----------------+------------+------------+------------+
+| ds_amp_loop.pm_deg        | 60 or more     | 77.40      | 78.89      | 76.24      |
++---------------------------+----------------+------------+------------+------------+
+| gain.offset_mv            | reported       | -32.6      | -22.9      | -42.9      |
++---------------------------+----------------+------------+------------+------------+
+
+The schematic gives a high-range gain of 3.998 and an offset of -10.9 mV at tt in the same bench. The offset is a stretch row and its growth with the drawn amplifier has not been traced. Density and antenna rules are not run on this cell, and the whole sign-off of otter_column.toml was not run here.
 
 Own rule script
 ---------------
