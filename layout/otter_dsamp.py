@@ -201,7 +201,6 @@ def place_row(items, x0, y0, well_groups):
             x += width + 1.0
             continue
 
-        finger = item["w"] / item["ng"]
         cell = pcell(item["kind"], {"w": f"{item['w']}u", "l": f"{item['l']}u", "ng": str(item["ng"])}, x, y0)
         stripes = shapes_of(cell, M1)
         gates = shapes_of(cell, POLY)
@@ -324,8 +323,8 @@ def place_cap_row(units, x0, y0):
     x = x0
     for size, top_net, bottom_net, pitch in units:
         plate, tab, *connections = place_cap(x, y0, size, top_net, bottom_net, below, above)
-        keepout.insert(pya.Box.from_dbox(plate.enlarged(1.64, 1.64) * (1 / layout.dbu)))
-        keepout.insert(pya.Box.from_dbox(tab.enlarged(1.64, 1.64) * (1 / layout.dbu)))
+        keepout.insert(plate.enlarged(1.64, 1.64).to_itype(layout.dbu))
+        keepout.insert(tab.enlarged(1.64, 1.64).to_itype(layout.dbu))
         for net, tap_x in connections:
             taps.setdefault(net, []).append(tap_x)
         x += pitch
@@ -371,10 +370,12 @@ for row in range(5):
     ceiling = place_cap_row(units, x_devices, y)
 
 array_right = x_devices + 4 * pitch + UNIT + 2.5
-grid = pya.Region(pya.Box.from_dbox(pya.DBox(x_devices - 2.5, array_bottom - 3.6, array_right, ceiling - 0.5) * (1 / layout.dbu)))
+grid = pya.Region(pya.DBox(x_devices - 2.5, array_bottom - 3.6, array_right, ceiling - 0.5).to_itype(layout.dbu))
 grid -= keepout
 grid = grid.sized(-820).sized(820)
 top.shapes(layout.layer(*TOP_METAL1)).insert(grid)
+
+# grid down to the vssa strap under the bottom row
 for column in range(1, 5):
     gap_x = x_devices + column * pitch - 2.5
     square(TOP_VIA1, gap_x, array_bottom - 2.4, 0.42)
