@@ -5,6 +5,7 @@ ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METAL1 = (8, 0)
+METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
 TOPMETAL2 = (134, 0)
@@ -30,6 +31,10 @@ CASES = {
     "lu_no_tie": ([(ACTIV, (0, 0, 1, 1))], 1, "farthest N+ from a tie none"),
     "metal1_close": (lines(METAL1, 0.5, 0.20, 3.0), 1, "Metal1: 0.200 um beside a line wider than 0.3 um"),
     "metal1_clear": (lines(METAL1, 0.5, 0.23, 3.0), 0, "closest neighbour over a run above 1 um 0.230 um"),
+    "metal2_two_neighbours": ([(METAL2, (0, 0, 0.5, 3)), (METAL2, (0.75, 0, 0.95, 3)), (METAL2, (-0.5, 0, -0.3, 3))],
+                              0, "closest neighbour over a run above 1 um 0.250 um"),
+    "metal2_two_neighbours_swapped": ([(METAL2, (0, 0, 0.5, 3)), (METAL2, (0.8, 0, 1.0, 3)), (METAL2, (-0.45, 0, -0.25, 3))],
+                                      0, "closest neighbour over a run above 1 um 0.250 um"),
     "metal1_short_run": (lines(METAL1, 0.5, 0.20, 0.8, length=3.0), 0, "rules: PASS"),
     "metal1_narrow": (lines(METAL1, 0.3, 0.20, 3.0), 0, "rules: PASS"),
     "metal3_close": (lines(METAL3, 0.5, 0.22, 2.0), 1, "Metal3: 0.220 um beside a line wider than 0.39 um"),
