@@ -149,10 +149,12 @@ supply = [
 
 # each cascode has its well at its source, so the two wells are mirror images
 cascodes_p = [
-    tap("top_l", "ntap"), mos("xm10", P, 40, 1, 4, "mirror", "vcasp", "top_l", "top_l"),
+    tap("top_l", "ntap"), dummy(P, 10, 1, "top_l"),
+    mos("xm10", P, 40, 1, 4, "mirror", "vcasp", "top_l", "top_l"), dummy(P, 10, 1, "top_l"),
 ]
 cascodes_p_right = [
-    mos("xm11", P, 40, 1, 4, "out", "vcasp", "top_r", "top_r"), tap("top_r", "ntap"),
+    dummy(P, 10, 1, "top_r"), mos("xm11", P, 40, 1, 4, "out", "vcasp", "top_r", "top_r"),
+    dummy(P, 10, 1, "top_r"), tap("top_r", "ntap"),
 ]
 
 # capacitor array: 3 x 3 core in a ring of dummies
