@@ -5,7 +5,7 @@ The double-sampling amplifier is drawn by layout/otter_dsamp.py, a KLayout scrip
 
 .. image:: otter_dsamp_layout.png
 
-The cell measures 136.1 um by 182.4 um (24830 um2). Its schematic is cells/otter_dsamp.spice, whose estimated wire loads were removed once the drawn cell was simulated from its extraction.
+The cell measures 136.1 um by 183.0 um (24912 um2). Its schematic is cells/otter_dsamp.spice, whose estimated wire loads were removed once the drawn cell was simulated from its extraction.
 
 Floorplan
 ---------
@@ -23,12 +23,12 @@ The transistors sit in four rows at the bottom and the capacitor array above the
 | pair and supply  | xm1, xm2 in their own well at tail, order xm1 xm2 xm2 xm1 between dummies; xm3  |
 |                  | in halves, xm8 and xm9 between dummies, then xrt_p xaz_p xrs_p in the vdda well |
 +------------------+---------------------------------------------------------------------------------+
-| pMOS cascodes    | xm10 and xm11 mirrored, each in its own well at its source                      |
+| pMOS cascodes    | xm10 and xm11 mirrored between dummies, each in its own well at its source      |
 +------------------+---------------------------------------------------------------------------------+
 | capacitor array  | 5 by 5 units of 100 fF, then the 0.5 pF load capacitor xcl on top               |
 +------------------+---------------------------------------------------------------------------------+
 
-The split devices keep their schematic sizes: LVS merges the parallel fingers, and the extraction simulates each finger as drawn. Every dummy has its gate, source, drain and body on one net (vssa, tail or vdda), so LVS drops it.
+The split devices keep their schematic sizes: LVS merges the parallel fingers, and the extraction simulates each finger as drawn. Every dummy has its gate, source, drain and body on one net (vssa, tail, vdda, top_l or top_r), so LVS drops it.
 
 Substrate ties (p+ strips at vssa) stand between the halves of every nMOS row, and n+ ties at the well's own net stand at the ends of every well and inside the vdda well. The farthest N+ lies 14.96 um from a substrate tie, against 20 um in LU.b.
 
@@ -89,8 +89,8 @@ signoff/otter_dsamp.toml (kind analog) judges the drawn cell: DRC with the kit's
 +---------------------------------+------------------------------+-----------------------------------------------------+
 | LVS                             | match                        | same run                                            |
 +---------------------------------+------------------------------+-----------------------------------------------------+
-| dsamp_loop.pm_deg               | 76.46 deg worst (ff_hot),    | same run, extracted, row ds_amp_pm (60 deg or more) |
-|                                 | 79.00 deg best               |                                                     |
+| dsamp_loop.pm_deg               | 76.42 deg worst (ff_hot),    | same run, extracted, row ds_amp_pm (60 deg or more) |
+|                                 | 78.96 deg best               |                                                     |
 +---------------------------------+------------------------------+-----------------------------------------------------+
 | own rules (layout/rules.py)     | pass, LU.b 14.96 um          | make rules                                          |
 +---------------------------------+------------------------------+-----------------------------------------------------+
@@ -100,19 +100,19 @@ The rows of otter_column.toml that bear most on the amplifier were run one bench
 +---------------------------+----------------+------------+------------+------------+
 | figure                    | limit          | tt         | ss_cold    | ff_hot     |
 +===========================+================+============+============+============+
-| readout_noise.pixel_uv    | 300 or less    | 202.45     | 168.75     | 229.07     |
+| readout_noise.pixel_uv    | 300 or less    | 202.42     | 168.74     | 229.04     |
 +---------------------------+----------------+------------+------------+------------+
-| gain.high                 | 3.88 to 4.12   | 3.9654     | 3.9664     | 3.9636     |
+| gain.high                 | 3.88 to 4.12   | 3.9655     | 3.9664     | 3.9636     |
 +---------------------------+----------------+------------+------------+------------+
-| gain.low                  | 0.98 to 1.02   | 0.99857    | 0.99834    | 0.99877    |
+| gain.low                  | 0.98 to 1.02   | 0.99857    | 0.99833    | 0.99877    |
 +---------------------------+----------------+------------+------------+------------+
-| gain.high, 10 samples     | 3.88 to 4.12   | 3.9547 to  | not run    | not run    |
-|                           |                | 3.9754     |            |            |
+| gain.high, 10 samples     | 3.88 to 4.12   | 3.9578 to  | not run    | not run    |
+|                           |                | 3.9735     |            |            |
 +---------------------------+----------------+------------+------------+------------+
-| gain.low, 10 samples      | 0.98 to 1.02   | 0.99699 to | not run    | not run    |
-|                           |                | 1.0001     |            |            |
+| gain.low, 10 samples      | 0.98 to 1.02   | 0.99746 to | not run    | not run    |
+|                           |                | 0.99992    |            |            |
 +---------------------------+----------------+------------+------------+------------+
-| ds_amp_loop.pm_deg        | 60 or more     | 77.40      | 78.89      | 76.24      |
+| ds_amp_loop.pm_deg        | 60 or more     | 77.36      | 78.85      | 76.21      |
 +---------------------------+----------------+------------+------------+------------+
 | gain.offset_mv            | reported       | -32.6      | -22.9      | -42.9      |
 +---------------------------+----------------+------------+------------+------------+
@@ -150,4 +150,4 @@ tests/faults/sink_row_ties.patch leaves the sink row with substrate ties at its 
 Not done
 --------
 
-xm10 and xm11 have no dummies. The low-range capacitor set is not common-centroid to better than a quarter of a unit pitch. Mismatch of the extracted amplifier is run only through the mismatch rows of otter_column.toml.
+The low-range capacitor set is not common-centroid to better than a quarter of a unit pitch. Mismatch of the extracted amplifier is run only through the mismatch rows of otter_column.toml.
