@@ -28,11 +28,13 @@ PORTS = ["col", "out", "vcm", "az", "az_b", "range", "range_b",
 INNER = ["inn", "tail", "fold_l", "fold_r", "mirror", "top_l", "top_r", "range_node"]
 
 # the virtual ground and the switched feedback node see a shield on either side in every channel,
-# because 1 fF from inn to out is already a 1% gain error in the high range
+# because 1 fF from inn to out is already a 1% gain error in the high range; the shields stand
+# 1.5 um off, because closer ones load inn enough to slow the loop by a third
 SENSITIVE = ["inn", "range_node"]
 UPWARD = ["range_node"]
 
 TRACK_PITCH = 0.6
+SHIELD_PITCH = 1.5
 TRUNK_PITCH = 0.8
 CAP_TRACK_PITCH = 0.7
 UNIT = 8.165
@@ -239,9 +241,8 @@ def place_row(items, x0, y0, well_groups):
         rect(NWELL, members[0][0] - 0.65, y0 - 0.9, members[-1][1] + 0.65, y0 + height + 0.65)
 
     # gate channel below, source and drain channel above
-    order = track_order(down)
-    for rank, net in enumerate(order):
-        track = y0 - 1.4 - rank * TRACK_PITCH
+    for net, offset in track_offsets(track_order(down), TRACK_PITCH):
+        track = y0 - 1.4 - offset
         stubs = down.get(net, [])
         for stub_x, stub_y in stubs:
             rect(M1, stub_x - 0.08, track, stub_x + 0.08, stub_y + 0.05)
@@ -249,16 +250,15 @@ def place_row(items, x0, y0, well_groups):
             square(VIA1, stub_x, track, 0.19)
         channels.append((track, net, [stub_x for stub_x, _ in stubs]))
 
-    order = track_order(up)
-    for rank, net in enumerate(order):
-        track = y0 + height + 1.1 + rank * TRACK_PITCH
+    for net, offset in track_offsets(track_order(up), TRACK_PITCH):
+        track = y0 + height + 1.1 + offset
         stubs = up.get(net, [])
         for stub_x, stub_y in stubs:
             rect(M1, stub_x - 0.08, stub_y - 0.05, stub_x + 0.08, track)
             square(M1, stub_x, track, 0.31)
             square(VIA1, stub_x, track, 0.19)
         channels.append((track, net, [stub_x for stub_x, _ in stubs]))
-    return y0 + height + 1.1 + (len(order) - 1) * TRACK_PITCH + 0.15
+    return track + 0.15
 
 
 def track_order(nets):
@@ -272,10 +272,22 @@ def track_order(nets):
     return order
 
 
+def track_offsets(order, pitch):
+    """distance of each strap from the first; a sensitive strap keeps SHIELD_PITCH to its shields"""
+    offsets = []
+    offset = 0.0
+    for index, net in enumerate(order):
+        if index:
+            sensitive = net in SENSITIVE or order[index - 1] in SENSITIVE
+            offset += SHIELD_PITCH if sensitive else pitch
+        offsets.append((net, offset))
+    return offsets
+
+
 def row_depth(items):
     """space that the gate channel needs below a row"""
     gate_nets = {item["g"] for item in items if "g" in item}
-    return 1.4 + (len(track_order(gate_nets)) - 1) * TRACK_PITCH + 0.15
+    return 1.4 + track_offsets(track_order(gate_nets), TRACK_PITCH)[-1][1] + 0.15
 
 
 def place_cap(x, y, size, top_net, bottom_net, below, above):
@@ -314,10 +326,10 @@ def place_cap(x, y, size, top_net, bottom_net, below, above):
 def place_cap_row(units, x0, y0):
     """units: (size, top net, bottom net, pitch); MIM bottoms at y0; returns the top of the channel above"""
     order = track_order({unit[1] for unit in units} - set(UPWARD))
-    below_levels = [(net, y0 - 2.4 - rank * CAP_TRACK_PITCH) for rank, net in enumerate(order)]
+    below_levels = [(net, y0 - 2.4 - offset) for net, offset in track_offsets(order, CAP_TRACK_PITCH)]
     size = max(unit[0] for unit in units)
     order = track_order({unit[2] for unit in units} | ({unit[1] for unit in units} & set(UPWARD)))
-    above_levels = [(net, y0 + size + 2.4 + rank * CAP_TRACK_PITCH) for rank, net in enumerate(order)]
+    above_levels = [(net, y0 + size + 2.4 + offset) for net, offset in track_offsets(order, CAP_TRACK_PITCH)]
     below = {net: level for net, level in below_levels if net}
     above = dict(above_levels)
 
@@ -337,7 +349,7 @@ def place_cap_row(units, x0, y0):
 
 def cap_row_depth(units):
     order = track_order({unit[1] for unit in units} - set(UPWARD))
-    return 2.4 + (len(order) - 1) * CAP_TRACK_PITCH + 0.15
+    return 2.4 + track_offsets(order, CAP_TRACK_PITCH)[-1][1] + 0.15
 
 
 # floorplan, bottom to top
@@ -392,9 +404,9 @@ place_cap_row(load, x_devices, y)
 
 # trunks and straps
 right_edge = max(array_right, max(max(stubs) for _, _, stubs in channels if stubs)) + 2.0
-shield_x = [right_edge + index * 2 * TRUNK_PITCH for index in range(len(RIGHT) + 1)]
+shield_x = [right_edge + index * 2 * SHIELD_PITCH for index in range(len(RIGHT) + 1)]
 for index, net in enumerate(RIGHT):
-    trunk_x[net] = shield_x[index] + TRUNK_PITCH
+    trunk_x[net] = shield_x[index] + SHIELD_PITCH
 
 reach = {}
 for straps, layer, via, via_pads in ((channels, M2, VIA2, [M2]), (cap_channels, M4, VIA3, [M3])):
