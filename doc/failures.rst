@@ -43,7 +43,7 @@ The amplifier's input and the held reference node have no dc path when their swi
 Coupling from inn in the first drawn amplifier
 ----------------------------------------------
 
-The first drawing of otter_dsamp passed DRC and LVS, but its extraction held 28.5 fF from inn to out and 34.8 fF from out to range_node, against the 100 fF of Cf1. Both add to the high-range feedback capacitor, which by the capacitor ratio alone is a gain error of more than 20%, and that layout was not simulated. Every net ran in one channel in name order, so inn and out were neighbours over about 100 um, and the top plates of neighbouring capacitor units faced each other 2.6 um apart. Grounded straps on both sides of inn and range_node in every channel brought the two couplings to 3.4 fF and 4.4 fF, and a grounded TopMetal1 grid between the units, the inn trunk moved to the right edge between grounded trunks, range_node strapped upward away from inn, and the switches' source and drain straps parted sideways brought them to 1.08 fF (0.76 fF of it inside the Cf1 unit) and 0.48 fF from inn to range_node. With that layout the gain bench gives 3.965 (high) and 0.9986 (low) at tt from the extracted amplifier, against 3.998 and 1.0007 from the schematic. A first version of the grounded straps in the capacitor channels drew only one of them, because the straps were keyed by net name and the shields shared one key.
+The first drawing of otter_dsamp passed DRC and LVS, but its extraction held 28.5 fF from inn to out and 34.8 fF from out to range_node, against the 100 fF of Cf1. Both add to the high-range feedback capacitor, which by the capacitor ratio alone is a gain error of more than 20%, and that layout was not simulated. Every net ran in one channel in name order, so inn and out were neighbours over about 100 um, and the top plates of neighbouring capacitor units faced each other 2.6 um apart. Grounded straps on both sides of inn and range_node in every channel brought the two couplings to 3.4 fF and 4.4 fF, and a grounded TopMetal1 grid between the units, the inn trunk moved to the right edge between grounded trunks, range_node strapped upward away from inn, and the switches' source and drain straps parted sideways brought them to 1.08 fF (0.76 fF of it inside the Cf1 unit) and 0.48 fF from inn to range_node. With the final layout the gain bench gives 3.966 (high) and 0.9987 (low) at tt from the extracted amplifier, against 3.998 and 1.0007 from the schematic. A first version of the grounded straps in the capacitor channels drew only one of them, because the straps were keyed by net name and the shields shared one key. The shields first stood 0.3 um from inn and loaded it with 170 fF, which cut the high-range crossover of ds_amp_loop at tt from 1.73 MHz (schematic) to 1.22 MHz. At 1.5 um the load is 78 fF and the crossover 1.42 MHz.
 
 KLayout exits with 0 on SystemExit
 ----------------------------------

@@ -5,7 +5,7 @@ The double-sampling amplifier is drawn by layout/otter_dsamp.py, a KLayout scrip
 
 .. image:: otter_dsamp_layout.png
 
-The cell measures 136.1 um by 183.0 um (24912 um2). Its schematic is cells/otter_dsamp.spice, whose estimated wire loads were removed once the drawn cell was simulated from its extraction.
+The cell measures 137.5 um by 200.0 um (27506 um2). Its schematic is cells/otter_dsamp.spice, whose estimated wire loads were removed once the drawn cell was simulated from its extraction.
 
 Floorplan
 ---------
@@ -54,7 +54,7 @@ Each row has a channel of Metal2 straps for its gates below and one for its sour
 
 The virtual ground inn sets the gain, because any capacitance from inn to out adds to Cf1 in the high range (1 fF is a 1% gain error), and so does capacitance from inn to range_node, which the range switches tie to out. Four measures keep inn apart from every other signal:
 
-- in every channel inn and range_node lie between grounded straps, farthest from the devices, so no other strap crosses them;
+- in every channel inn and range_node lie between grounded straps 1.5 um away, farthest from the devices, so no other strap crosses them;
 - the inn trunk stands on the right edge between two grounded trunks, so no other strap crosses it;
 - the range_node units are strapped upward, into the channel that holds the bottom-plate nets, and never share a channel with inn;
 - the range and auto-zero switches part their source and drain straps sideways by 1.5 um before they climb to the channel, and are ordered so that like nets face each other.
@@ -66,15 +66,15 @@ The extraction (`signoff extract signoff/otter_dsamp.toml otter_dsamp`) gives th
 +--------------------+-----------+------------------------------------------------+
 | from inn to        | fF        | note                                           |
 +====================+===========+================================================+
-| col                | 2.99      | 0.75 fF inside each of the four Cs units       |
+| col                | 2.98      | 0.75 fF inside each of the four Cs units       |
 +--------------------+-----------+------------------------------------------------+
-| out                | 1.08      | 0.76 fF of it inside the Cf1 unit              |
+| out                | 1.07      | 0.76 fF of it inside the Cf1 unit              |
 +--------------------+-----------+------------------------------------------------+
 | range_node         | 0.48      |                                                |
 +--------------------+-----------+------------------------------------------------+
 | tail               | 5.43      | input pair's own gate and source wiring        |
 +--------------------+-----------+------------------------------------------------+
-| vssa               | 170       | shields and grid                               |
+| vssa               | 78        | shields, grid and substrate                    |
 +--------------------+-----------+------------------------------------------------+
 
 Verification
@@ -89,8 +89,8 @@ signoff/otter_dsamp.toml (kind analog) judges the drawn cell: DRC with the kit's
 +---------------------------------+------------------------------+-----------------------------------------------------+
 | LVS                             | match                        | same run                                            |
 +---------------------------------+------------------------------+-----------------------------------------------------+
-| dsamp_loop.pm_deg               | 76.42 deg worst (ff_hot),    | same run, extracted, row ds_amp_pm (60 deg or more) |
-|                                 | 78.96 deg best               |                                                     |
+| dsamp_loop.pm_deg               | 75.11 deg worst (ff_hot),    | same run, extracted, row ds_amp_pm (60 deg or more) |
+|                                 | 78.17 deg best               |                                                     |
 +---------------------------------+------------------------------+-----------------------------------------------------+
 | own rules (layout/rules.py)     | pass, LU.b 14.96 um          | make rules                                          |
 +---------------------------------+------------------------------+-----------------------------------------------------+
@@ -100,21 +100,21 @@ The rows of otter_column.toml that bear most on the amplifier were run one bench
 +---------------------------+----------------+------------+------------+------------+
 | figure                    | limit          | tt         | ss_cold    | ff_hot     |
 +===========================+================+============+============+============+
-| readout_noise.pixel_uv    | 300 or less    | 202.42     | 168.74     | 229.04     |
+| readout_noise.pixel_uv    | 300 or less    | 202.49     | 168.74     | 228.86     |
 +---------------------------+----------------+------------+------------+------------+
-| gain.high                 | 3.88 to 4.12   | 3.9655     | 3.9664     | 3.9636     |
+| gain.high                 | 3.88 to 4.12   | 3.9664     | 3.9672     | 3.9647     |
 +---------------------------+----------------+------------+------------+------------+
-| gain.low                  | 0.98 to 1.02   | 0.99857    | 0.99833    | 0.99877    |
+| gain.low                  | 0.98 to 1.02   | 0.99868    | 0.99843    | 0.99889    |
 +---------------------------+----------------+------------+------------+------------+
-| gain.high, 10 samples     | 3.88 to 4.12   | 3.9578 to  | not run    | not run    |
-|                           |                | 3.9735     |            |            |
+| gain.high, 10 samples     | 3.88 to 4.12   | 3.9543 to  | not run    | not run    |
+|                           |                | 3.9821     |            |            |
 +---------------------------+----------------+------------+------------+------------+
-| gain.low, 10 samples      | 0.98 to 1.02   | 0.99746 to | not run    | not run    |
-|                           |                | 0.99992    |            |            |
+| gain.low, 10 samples      | 0.98 to 1.02   | 0.99717 to | not run    | not run    |
+|                           |                | 1.0013     |            |            |
 +---------------------------+----------------+------------+------------+------------+
-| ds_amp_loop.pm_deg        | 60 or more     | 77.36      | 78.85      | 76.21      |
+| ds_amp_loop.pm_deg        | 60 or more     | 76.26      | 78.05      | 74.87      |
 +---------------------------+----------------+------------+------------+------------+
-| gain.offset_mv            | reported       | -32.6      | -22.9      | -42.9      |
+| gain.offset_mv            | reported       | -32.0      | -22.7      | -42.0      |
 +---------------------------+----------------+------------+------------+------------+
 
 The schematic gives a high-range gain of 3.998 and an offset of -10.9 mV at tt in the same bench. The offset is a stretch row and its growth with the drawn amplifier has not been traced. Density and antenna rules are not run on this cell, and the whole sign-off of otter_column.toml was not run here.
