@@ -50,7 +50,7 @@ Cs (four corners) and Cf1 (centre) share one centroid, so the high-range ratio o
 Routing
 -------
 
-Each row has a channel of Metal2 straps for its gates below and one for its sources and drains above. Each net runs on one Metal3 trunk at the left edge, and the capacitor units reach Metal4 straps in channels between the array's rows. Every unit is connected in exactly the same way, so the parasitic between its own plates (0.75 fF, mostly the top-plate tab over the bottom plate's rim) scales Cs and Cf alike.
+Each row has a channel of Metal2 straps for its gates below and one for its sources and drains above. Every net but inn runs on one Metal3 trunk at the left edge, and the capacitor units reach Metal4 straps in channels between the array's rows. The Cs units and Cf1 are connected in the same way, so the parasitic between a unit's own plates (0.75 fF, mostly the top-plate tab over the bottom plate's rim) leaves the high-range ratio unchanged. Cf2 to Cf4 are strapped upward and carry 0.98 fF each, which moves the low-range ratio by 0.2%.
 
 The virtual ground inn sets the gain, because any capacitance from inn to out adds to Cf1 in the high range (1 fF is a 1% gain error), and so does capacitance from inn to range_node, which the range switches tie to out. Four measures keep inn apart from every other signal:
 
@@ -59,7 +59,7 @@ The virtual ground inn sets the gain, because any capacitance from inn to out ad
 - the range_node units are strapped upward, into the channel that holds the bottom-plate nets, and never share a channel with inn;
 - the range and auto-zero switches part their source and drain straps sideways by 1.5 um before they climb to the channel, and are ordered so that like nets face each other.
 
-A grounded TopMetal1 grid fills the space between the units, which otherwise couple top plate to top plate at 0.4 fF per neighbour.
+A grounded TopMetal1 grid fills the space between the units. Before it was drawn, the units' top plates coupled 2.5 fF from inn to range_node across the array.
 
 The extraction (`signoff extract signoff/otter_dsamp.toml otter_dsamp`) gives these couplings at inn:
 
@@ -140,7 +140,7 @@ For the spacing rules, a line is wide where an opening by half the width leaves 
 | TopMetal2             | 5                | 50          | 5     |
 +-----------------------+------------------+-------------+-------+
 
-The script exits with 0 when both rules hold, 1 on a violation and 2 when the GDS is missing, unreadable or has more than one top cell. `make rules` runs it on the drawn GDS, and `make test` reaches it. tests/test_rules.py draws the cases of tests/cases/rules_cases.py (each rule kept and broken, two N+ areas in both orders, N+ in a well, p+ far from a tie, a short run, a narrow line) and feeds it a missing file, a garbled file and a file with two top cells.
+The script exits with 0 when both rules hold, 1 on a violation and 2 when the GDS is missing, unreadable or has more than one top cell. `make rules` runs it on the drawn GDS, and `make test` reaches it. tests/test_rules.py draws the cases of tests/cases/rules_cases.py (each rule kept and broken, two N+ areas and two neighbours of a wide line in both orders, N+ in a well, p+ far from a tie, a short run, a narrow line) and feeds it a missing file, a garbled file and a file with two top cells.
 
 Planted fault
 -------------
