@@ -27,6 +27,7 @@ module otter_seq (
     localparam int unsigned SlowTaper  = 24;
     localparam int unsigned ResetEnd   = 76;
     localparam int unsigned SigOpen    = 96;
+    localparam int unsigned ValidDelay = 2;
     localparam int unsigned Deselect   = 98;
     localparam int unsigned DeselectLength = 2;
 
@@ -105,7 +106,8 @@ module otter_seq (
             // a row started from idle drops valid at once, a row that follows keeps it until hold_ref tracks
             if (row_start && !active)
                 valid <= 1'b0;
-            else if (active_next && count_next == edge_at(SigOpen, long_next))
+            // valid waits two cycles after hold_sig opens, while the hold followers settle to 0.1 mV
+            else if (active_next && count_next == edge_at(SigOpen, long_next) + 10'(ValidDelay))
                 valid <= 1'b1;
             else if (active_next && count_next == edge_at(RefTrack, long_next))
                 valid <= 1'b0;
