@@ -128,3 +128,63 @@ Second reading
      - moderate
      - The sequencer gives a valid output over that window, and the frame bench samples the ADC load only inside it.
      - frame
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists and waveforms and rerun with ``signoff sim`` and scratch decks. Each finding below has its repair in the present circuit. The figures in the last column are schematic simulations unless they say extracted, and they come from the runs named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The voltage noise at pd did not converge in its upper limit (ratio 0.62 to 10 GHz, 0.70 to 1 THz, 0.75 to 1 PHz at tt), because the follower's and select's gate resistance and induced gate noise keep rising on a node of a few fF. That noise only moves charge inside pd.
+     - serious
+     - The reset-noise figure is the charge that passes the reset channel (probe current over 2 pi f, integrated) over the node capacitance from an ac reading at the same bias. The probe lives in a copy of the pixel made by the bench. The hard-reset value must land within 5% of kT/C_node, and the voltage ratio stays printed as a reported row.
+     - reset_noise at every corner and on ten samples (hard_ktc_error_pct, ratio to 10 GHz, 1 THz and 1 PHz), test of the method on an RC reset path with a capacitively coupled source
+   * - D2
+     - Mismatch between the pixel follower and its replica spread the end-of-taper conductance from 1 to 17 nS, so the ratio reached 0.835 (voltage) on one sample at tt and the end margin 49.5 deg on one at ss_cold.
+     - serious
+     - Larger pixel follower, longer reset channel (both halve the offset that spreads the conductance), shorter R_z and a higher final taper conductance.
+     - locked rows reset_noise_ratio_mismatch, reset_loop_pm_mismatch and reset_loop_pm_taper_mismatch, ten samples at tt, ss_cold and ff_hot
+   * - D3
+     - The reset did not settle in a 5 us row at ss_cold (dark shift 2.23 mV against 2 mV).
+     - serious
+     - DRAFT
+     - row_time at every corner, both ranges
+   * - D4
+     - Bias noise of the vbn chain through the column source was 143 uV of the 204 uV readout noise at tt.
+     - minor
+     - otter_colsrc feeds the sink's gate through a 1 MOhm rppd and 5.8 pF cap_cmim low-pass.
+     - readout_noise at every corner, with the extracted amplifier
+   * - D5
+     - After rst_n the lag capacitor C_z charged to the OTA's upper rail, and the first dark reads at ss_cold were up to 252 mV off.
+     - serious
+     - C_z is precharged from a buffered replica level in otter_bias through a power-up window, and lag_en stays low in reset.
+     - startup bench, project row startup_second_row at every corner
+   * - D6
+     - At ss, -40 C and 3.6 V a floating hold node wandered by up to 30 mV inside a valid window, so linearity read 1.18% INL.
+     - serious (verification)
+     - The wander came from the default sparse matrix solver. The transient benches use KLU, which holds a floating hold node within 0.1 mV, read each held value as its average over the valid window and fail when it drifts by more than 0.2 mV. The same runs showed the held output still settling for about 100 ns after hold_sig opens, so valid now rises two cycles later.
+     - project rows at ss, -40 C and 3.6 V, doc/convergence.rst (reltol 1e-4 against 1e-5)
+   * - D7
+     - hold_ref opened 50 ns after az against a 95 ns closed-loop time constant, so only about 41% of the az step reached out_ref.
+     - minor
+     - az opens at cycle 4 and hold_ref at cycle 13, more than four time constants apart at every corner. The uncancelled az share is counted in readout_noise.
+     - readout_noise (az share), gain and frame at every corner
+   * - D8
+     - The lag hold carries the previous pixel's reset level into the next row, which single-pixel benches cannot see.
+     - minor
+     - A two-pixel bench alternates rows with one follower offset by 20 mV.
+     - project row two_pixel_dark_shift at every corner
+   * - D9
+     - The vtaper buffer sank 5.6 of its 6 uA tail at the start of the fast taper at ff_hot.
+     - minor
+     - Tail raised to 12 uA with the pMOS mirror doubled. The frame bench prints vtaper's error at the end of the taper.
+     - frame (vtaper_error_mv) at every corner, project row vtaper_buffer_pm
