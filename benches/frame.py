@@ -18,23 +18,23 @@ def main():
     wave = {name: column(table, name) for name in (
         "col", "pd", "rd", "vdda", "vpix_rst", "out_ref", "out_sig", "power", "ota_tail", "ota_vdsat",
         "held_ref", "held_sig", "load_ref_vdsat", "load_sig_vdsat", "row_sel_l", "row_taper_l", "az_l",
-        "hold_ref_l", "hold_sig_l", "range_l", "valid_a")}
+        "hold_ref_l", "hold_sig_l", "range_l", "valid_a", "vtaper", "taper_raw")}
 
     # row phases from the sequencer's own outputs, after the power-on hold
     row_start = crossings(time, wave["row_sel_l"], True)
     if len(row_start) == 0:
         raise MeasureError("frame.dat: no row started")
-    az_open = crossings(time, wave["az_l"], False, row_start[0])
+    ref_open = crossings(time, wave["hold_ref_l"], False, row_start[0])
     reset_end = crossings(time, wave["row_taper_l"], False, row_start[0])
     sig_open = crossings(time, wave["hold_sig_l"], False, row_start[0])
     ref_track = crossings(time, wave["hold_ref_l"], True, row_start[0])
     valid_rise = crossings(time, wave["valid_a"], True, row_start[0])
     valid_fall = crossings(time, wave["valid_a"], False, row_start[0])
     rows = len(row_start)
-    if rows < PRIMING_ROWS + 6 or not (len(az_open) == len(reset_end) == len(sig_open) == len(valid_rise) == rows):
+    if rows < PRIMING_ROWS + 6 or not (len(ref_open) == len(reset_end) == len(sig_open) == len(valid_rise) == rows):
         raise MeasureError(f"frame.dat: {rows} rows started, {len(sig_open)} read, {len(valid_rise)} valid")
 
-    errors, col_low, pd_error, rd_margin, ota_margin, hold_margin = [], [], [], [], [], []
+    errors, col_low, pd_error, rd_margin, ota_margin, hold_margin, vtaper_error = [], [], [], [], [], [], []
     for row in range(PRIMING_ROWS, rows):
         start, stop = valid_rise[row], time[-1]
         later = valid_fall[valid_fall > start]
@@ -42,8 +42,8 @@ def main():
             stop = later[0]
         high_range = sample_at(time, wave["range_l"], sig_open[row])[0] > 0.5 * np.max(wave["range_l"])
 
-        # column step and the held difference inside the valid window
-        signal = sample_at(time, wave["col"], az_open[row] - 2e-9)[0]
+        # column step between the two samples and the held difference inside the valid window
+        signal = sample_at(time, wave["col"], ref_open[row] - 2e-9)[0]
         reset = sample_at(time, wave["col"], sig_open[row] - 2e-9)[0]
         expected = GAIN[high_range] * (reset - signal)
         for at in (start + 100e-9, stop - 10e-9):
@@ -59,6 +59,9 @@ def main():
         pd_error.append(1e3 * (sample_at(time, wave["pd"], at)[0] - sample_at(time, wave["vpix_rst"], at)[0]))
         rd = sample_at(time, wave["rd"], at)[0]
         rd_margin.append(min(rd, sample_at(time, wave["vdda"], at)[0] - rd))
+
+        # vtaper buffer against its input at the end of the taper
+        vtaper_error.append(1e3 * sample_at(time, wave["vtaper"] - wave["taper_raw"], at)[0])
 
         # ota: source-drain voltage of the rd-side input device less its vdsat
         ota_margin.append(sample_at(time, wave["ota_tail"] - wave["rd"] - np.abs(wave["ota_vdsat"]), at)[0])
@@ -82,6 +85,10 @@ def main():
     figure("rd_margin_v", worst(rd_margin))
     figure("ota_margin_v", worst(ota_margin))
     figure("hold_margin_v", worst(hold_margin))
+    figure("vtaper_end_v", sample_at(time, wave["vtaper"], reset_end[-1] - 2e-9)[0])
+    figure("vtaper_error_mv", max(vtaper_error, key=abs))
+    figure("taper_raw_drift_mv", 1e3 * (sample_at(time, wave["taper_raw"], reset_end[-1] - 2e-9)[0]
+                                        - sample_at(time, wave["taper_raw"], row_start[0])[0]))
 
 
 if __name__ == "__main__":

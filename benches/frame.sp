@@ -59,6 +59,7 @@ save v(col) v(pd) v(rd) v(rst) v(sel) v(out_ref) v(out_sig) v(vdda) v(vdd_l) i(v
 + v(vpix_rst) v(xcol.xota.tail) v(xcol.xhold.held_ref) v(xcol.xhold.held_sig)
 + @n.xcol.xota.xinn.nsg13_hv_pmos[vdss] @n.xcol.xhold.xlr.nsg13_hv_pmos[vdss] @n.xcol.xhold.xls.nsg13_hv_pmos[vdss]
 + v(row_sel_l) v(row_taper_l) v(az_l) v(hold_ref_l) v(hold_sig_l) v(range_l) v(valid_a)
++ v(vtaper) v(xcol.xbias.taper_raw)
 tran 10n 40.49u
 let power = -v(vdda)*i(vdda) - v(vdd_l)*i(vdd_l)
 let ota_tail = v(xcol.xota.tail)
@@ -67,7 +68,8 @@ let held_ref = v(xcol.xhold.held_ref)
 let held_sig = v(xcol.xhold.held_sig)
 let load_ref_vdsat = @n.xcol.xhold.xlr.nsg13_hv_pmos[vdss]
 let load_sig_vdsat = @n.xcol.xhold.xls.nsg13_hv_pmos[vdss]
+let taper_raw = v(xcol.xbias.taper_raw)
 wrdata frame.dat col pd rd rst sel out_ref out_sig vdda vpix_rst power ota_tail ota_vdsat held_ref held_sig
-+ load_ref_vdsat load_sig_vdsat row_sel_l row_taper_l az_l hold_ref_l hold_sig_l range_l valid_a
++ load_ref_vdsat load_sig_vdsat row_sel_l row_taper_l az_l hold_ref_l hold_sig_l range_l valid_a vtaper taper_raw
 .endc
 .end

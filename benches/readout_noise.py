@@ -6,8 +6,8 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from model import measure
 
-# time from hold_ref opening to hold_sig opening in a 5 us row
-SAMPLE_INTERVAL = 4.1e-6
+CLOCK_PERIOD = 50e-9
+SEQUENCER = "rtl/otter_seq.sv"
 HOLD_CAPACITANCE = 1e-12
 
 
@@ -87,16 +87,25 @@ def main():
         raise measure.MeasureError("device densities do not add up to the output density")
 
     gain_table = measure.read_table(os.path.join(folder, "readout_noise_gain.dat"))
-    response = measure.column(gain_table, "v(out_sig)") / measure.column(gain_table, "v(pd)")
-    gain = float(np.max(np.abs(response)))
-    if not 2 < gain < 5:
-        raise measure.MeasureError(f"gain from pd to out_sig is {gain:.3g}, not near 3.3")
+    pd = measure.column(gain_table, "v(pd)")
+    gain = float(np.max(np.abs(measure.column(gain_table, "v(out_sig)") / pd)))
+    gain_out = float(np.max(np.abs(measure.column(gain_table, "v(out)") / pd)))
+    if not 2 < gain < 5 or not 2 < gain_out < 5:
+        raise measure.MeasureError(f"gain from pd to out_sig is {gain:.3g} and to out {gain_out:.3g}, not near 3.3")
+
+    # sample times of a 5 us row from the sequencer's own edges
+    edges = measure.localparams(SEQUENCER, ("AzOpen", "RefOpen", "SigOpen"))
+    sample_interval = (edges["SigOpen"] - edges["RefOpen"]) * CLOCK_PERIOD
+    settle_time = (edges["RefOpen"] - edges["AzOpen"]) * CLOCK_PERIOD
+    if sample_interval <= 0 or settle_time <= 0:
+        raise measure.MeasureError(f"{SEQUENCER}: az, hold_ref and hold_sig do not open in that order")
 
     # log spacing below 10 kHz, then steps of 1/(40 T) to resolve the sine
     grid = np.unique(np.concatenate([
         np.logspace(np.log10(freq[0]), 4, 400),
-        np.arange(1e4, freq[-1], 1 / (40 * SAMPLE_INTERVAL))]))
-    weight = measure.ds_transfer(grid, SAMPLE_INTERVAL)
+        np.arange(1e4, freq[-1], 1 / (40 * sample_interval))]))
+    weight = measure.ds_transfer(grid, sample_interval)
+    top = grid >= freq[-1] / 10
 
     def on_grid(density):
         log_power = np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density ** 2, 1e-300)))
@@ -104,19 +113,40 @@ def main():
 
     # the chain is sampled twice, through the double-sampling transfer, while each hold
     # follower adds its own noise once after sampling (only out_sig's is simulated)
-    variance = {}
+    variance, variance_top = {}, 0.0
     for device, density in totals.items():
         group = group_of(device)
         if device == "rpd" or group == "hold_switch":
             continue
         if group == "follower":
-            rms = np.sqrt(2) * measure.noise_rms(grid, on_grid(density))
+            density = np.sqrt(2) * on_grid(density)
         else:
-            rms = measure.noise_rms(grid, on_grid(density), weight)
-        variance[group] = variance.get(group, 0.0) + rms ** 2
+            density = on_grid(density) * weight
+        variance[group] = variance.get(group, 0.0) + measure.noise_rms(grid, density) ** 2
+        variance_top += measure.noise_rms(grid[top], density[top]) ** 2
     for group in ("pixel_follower", "column_source", "amp", "bias", "follower"):
         if group not in variance:
             raise measure.MeasureError(f"no device of group {group} in the noise summary")
+
+    # noise frozen on inn when az opens reaches out_ref only as far as the amplifier settles
+    # before hold_ref opens, and out_sig in full; the rest stays in the read
+    az_table = measure.read_table(os.path.join(folder, "readout_noise_az.dat"))
+    az_freq = measure.column(az_table, "frequency")
+    if not np.array_equal(az_freq, freq):
+        raise measure.MeasureError("the az-phase noise run differs in frequency")
+    az_density = measure.column(az_table, "onoise_spectrum")
+    frozen = measure.noise_rms(az_freq, az_density)
+    vcm_table = measure.read_table(os.path.join(folder, "readout_noise_vcm.dat"))
+    vcm_freq = np.real(measure.column(vcm_table, "frequency"))
+    from_vcm = measure.column(vcm_table, "v(out)") / measure.column(vcm_table, "v(vcm)")
+    noise_gain = float(np.max(np.abs(from_vcm)))
+    if not 3 < noise_gain < 10:
+        raise measure.MeasureError(f"noise gain from vcm to out is {noise_gain:.3g}, not near 5")
+    settle_tau = 1 / (2 * np.pi * measure.pole_frequency(vcm_freq, from_vcm))
+    unsettled = np.exp(-settle_time / settle_tau)
+    az_step = unsettled * noise_gain * gain / gain_out
+    variance["az"] = (az_step * frozen) ** 2
+    variance_top += (az_step * measure.noise_rms(az_freq[az_freq >= freq[-1] / 10], az_density[az_freq >= freq[-1] / 10])) ** 2
 
     # the hold switches' share is replaced by kT/C on each 1 pF hold capacitor
     if "SIGNOFF_TEMP" not in os.environ:
@@ -124,10 +154,14 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     variance["hold_ktc"] = 2 * measure.ktc_rms(HOLD_CAPACITANCE, temp) ** 2
 
-    for group in ("pixel_follower", "column_source", "amp", "bias", "follower", "hold_ktc", "bench"):
+    for group in ("pixel_follower", "column_source", "amp", "bias", "follower", "hold_ktc", "az", "bench"):
         measure.figure(f"{group}_uv", 1e6 * np.sqrt(variance.get(group, 0.0)) / gain)
     measure.figure("gain_pd", gain)
-    measure.figure("pixel_uv", 1e6 * np.sqrt(sum(variance.values())) / gain)
+    measure.figure("az_settle_tau_ns", 1e9 * settle_tau)
+    measure.figure("az_unsettled_pct", 100 * unsettled)
+    total = sum(variance.values())
+    measure.figure("top_decade_pct", 100 * variance_top / total)
+    measure.figure("pixel_uv", 1e6 * np.sqrt(total) / gain)
 
 
 if __name__ == "__main__":

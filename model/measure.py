@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 
 import numpy as np
 
@@ -87,6 +88,44 @@ def ds_transfer(freq, period):
     if period <= 0:
         raise MeasureError("double-sampling period must be positive")
     return np.abs(2 * np.sin(np.pi * np.asarray(freq, dtype=float) * period))
+
+
+def pole_frequency(freq, response):
+    """Frequency where a low-pass response falls to 1/sqrt(2) of its peak, above the peak."""
+    freq = _check_frequencies(freq)
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    if magnitude.shape != freq.shape:
+        raise MeasureError("response and frequency differ in length")
+    if not np.all(np.isfinite(magnitude)) or np.max(magnitude) <= 0:
+        raise MeasureError("response is empty or not finite")
+    peak = int(np.argmax(magnitude))
+    level = magnitude[peak] / math.sqrt(2)
+    below = np.nonzero(magnitude[peak:] < level)[0]
+    if len(below) == 0:
+        raise MeasureError("response never falls 3 dB below its peak")
+    index = peak + below[0]
+
+    # interpolated in log frequency and log magnitude
+    log_mag = np.log(magnitude[index - 1:index + 1])
+    share = (log_mag[0] - math.log(level)) / (log_mag[0] - log_mag[1])
+    log_freq = np.log(freq[index - 1:index + 1])
+    return math.exp(log_freq[0] + share * (log_freq[1] - log_freq[0]))
+
+
+def localparams(path, names):
+    """Integer localparams of a SystemVerilog file, by name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*localparam\s+(?:int\s+unsigned\s+|int\s+)?(\w+)\s*=\s*(\d+)\s*;", line)
+            if match:
+                values[match.group(1)] = int(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no localparam {', '.join(missing)}")
+    return {name: values[name] for name in names}
 
 
 def ktc_rms(capacitance, temp_c):

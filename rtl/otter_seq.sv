@@ -19,13 +19,15 @@ module otter_seq (
 );
 
     // phase edges of a 5 us row in 20 MHz cycles
+    // hold_ref opens nine cycles after az, five closed-loop time constants of the high range,
+    // so that the noise frozen by az reaches out_ref as it reaches out_sig; the reset follows it
     localparam int unsigned RefTrack   = 6;
     localparam int unsigned AzOpen     = 12;
-    localparam int unsigned RefOpen    = 13;
-    localparam int unsigned ResetStart = 14;
-    localparam int unsigned FastTaper  = 20;
-    localparam int unsigned SlowTaper  = 24;
-    localparam int unsigned ResetEnd   = 76;
+    localparam int unsigned RefOpen    = 21;
+    localparam int unsigned ResetStart = 22;
+    localparam int unsigned FastTaper  = 28;
+    localparam int unsigned SlowTaper  = 32;
+    localparam int unsigned ResetEnd   = 84;
     localparam int unsigned SigOpen    = 96;
     localparam int unsigned Deselect   = 98;
     localparam int unsigned DeselectLength = 2;

@@ -227,3 +227,39 @@ def test_noise_density_file_must_be_whole(tmp_path):
     path.write_text(" frequency onoise_r1\n 1.0 2e-9\n 2.0 2e-9\n")
     with pytest.raises(measure.MeasureError, match="onoise_spectrum"):
         bench.read_densities(path)
+
+
+# closed-loop pole and sequencer edges
+
+def test_pole_of_rc_low_pass():
+    freq = np.logspace(2, 9, 701)
+    response = 5 / (1 + 1j * freq / 1.7e6)
+    assert measure.pole_frequency(freq, response) == pytest.approx(1.7e6, rel=0.01)
+
+
+def test_pole_is_found_above_the_peak_of_a_band_pass():
+    freq = np.logspace(2, 9, 701)
+    s = 1j * freq
+    response = 5 * (s / 1e3) / (1 + s / 1e3) / (1 + s / 2e6)
+    assert measure.pole_frequency(freq, response) == pytest.approx(2e6, rel=0.02)
+
+
+def test_pole_needs_a_roll_off():
+    freq = np.logspace(2, 5, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_frequency(freq, 5 / (1 + 1j * freq / 1e7))
+
+
+def test_localparams_are_read_by_name(tmp_path):
+    path = tmp_path / "seq.sv"
+    path.write_text("module m;\n    localparam int unsigned AzOpen = 12;\n    localparam int unsigned RefOpen    = 21;\nendmodule\n")
+    assert measure.localparams(path, ("RefOpen", "AzOpen")) == {"RefOpen": 21, "AzOpen": 12}
+
+
+def test_missing_localparam_fails(tmp_path):
+    path = tmp_path / "seq.sv"
+    path.write_text("module m;\n    localparam int unsigned AzOpen = twelve;\nendmodule\n")
+    with pytest.raises(measure.MeasureError):
+        measure.localparams(path, ("AzOpen",))
+    with pytest.raises(measure.MeasureError):
+        measure.localparams(tmp_path / "none.sv", ("AzOpen",))
