@@ -128,8 +128,11 @@ def main():
         if group not in variance:
             raise measure.MeasureError(f"no device of group {group} in the noise summary")
 
-    # noise frozen on inn when az opens reaches out_ref only as far as the amplifier settles
-    # before hold_ref opens, and out_sig in full; the rest stays in the read
+    # inn's noise in the az phase is frozen when az opens. It reaches out_sig in full and out_ref only as far
+    # as the amplifier settles before hold_ref opens, so the rest stays in the read. It is scaled by the noise
+    # gain seen from vcm, an upper bound because out moves with inn at low frequencies, and added as uncorrelated.
+    # Above 1 GHz inn's voltage noise is the gate resistance and induced gate noise of the input pair and tail,
+    # which the switch does not freeze, so it is integrated over the same band as the other terms.
     az_table = measure.read_table(os.path.join(folder, "readout_noise_az.dat"))
     az_freq = measure.column(az_table, "frequency")
     if not np.array_equal(az_freq, freq):

@@ -1,4 +1,4 @@
-OTTER-Column readout-chain noise, high range, amplifying phase
+OTTER-Column readout-chain noise, high range, amplifying and az phases
 
 vdda vdda 0 {vdd}
 ibias 0 ibias 1u
@@ -65,7 +65,7 @@ let supply_v = v(vdda)
 set gate_on = "$&gate_on_v"
 set supply = "$&supply_v"
 
-* amplifying phase: az and hold_ref open, hold_sig tracking
+* amplifying phase, az and hold_ref open and hold_sig tracking
 alter vhold_sig dc = $gate_on
 alter vhold_sig_b dc = $supply
 ac dec 20 1k 10meg
@@ -84,7 +84,8 @@ noise v(out_sig) vpd dec 20 1 1g 1
 setplot previous
 wrdata readout_noise_density.dat all
 
-* az phase: az closed, hold_ref tracking, hold_sig open; the noise that az freezes on inn
+* az phase, az closed, hold_ref tracking and hold_sig open
+* the noise on inn is what az freezes when it opens
 alter vhold_sig dc = 0
 alter vhold_sig_b dc = 0
 alter vaz dc = $gate_on

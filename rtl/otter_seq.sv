@@ -19,8 +19,8 @@ module otter_seq (
 );
 
     // phase edges of a 5 us row in 20 MHz cycles
-    // hold_ref opens nine cycles after az, five closed-loop time constants of the high range,
-    // so that the noise frozen by az reaches out_ref as it reaches out_sig; the reset follows it
+    // hold_ref opens nine cycles after az, at least 4.6 time constants of the high range's closed loop,
+    // so that the charge frozen by az reaches out_ref as fully as out_sig, and the reset waits for it
     localparam int unsigned RefTrack   = 6;
     localparam int unsigned AzOpen     = 12;
     localparam int unsigned RefOpen    = 21;
