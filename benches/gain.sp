@@ -10,26 +10,26 @@ rvcm vcm_src vcm 1k
 
 * pixel follower as 10 kohm behind the column levels
 * six 5 us rows from 1 us, three in the high range and three in the low range
-* each row holds its signal level until cycle 23, the reset level 20 mV high until cycle 84, then the final reset level
+* each row holds its signal level until cycle 15, the reset level 20 mV high until cycle 76, then the final reset level
 vcol col_src 0 pwl(
-+ 0 0.525 1.15u 0.525 1.17u 0.77 4.2u 0.77 4.22u 0.75
-+ 5u 0.75 5.02u 0.725 6.15u 0.725 6.17u 0.77 9.2u 0.77 9.22u 0.75
-+ 10u 0.75 10.02u 0.525 11.15u 0.525 11.17u 0.77 14.2u 0.77 14.22u 0.75
-+ 15u 0.75 15.02u 0.3 16.15u 0.3 16.17u 0.77 19.2u 0.77 19.22u 0.75
-+ 20u 0.75 20.02u 0.7 21.15u 0.7 21.17u 0.77 24.2u 0.77 24.22u 0.75
-+ 25u 0.75 25.02u 0.3 26.15u 0.3 26.17u 0.77 29.2u 0.77 29.22u 0.75) td=1u
++ 0 0.525 750n 0.525 770n 0.77 3.8u 0.77 3.82u 0.75
++ 5u 0.75 5.02u 0.725 5.75u 0.725 5.77u 0.77 8.8u 0.77 8.82u 0.75
++ 10u 0.75 10.02u 0.525 10.75u 0.525 10.77u 0.77 13.8u 0.77 13.82u 0.75
++ 15u 0.75 15.02u 0.3 15.75u 0.3 15.77u 0.77 18.8u 0.77 18.82u 0.75
++ 20u 0.75 20.02u 0.7 20.75u 0.7 20.77u 0.77 23.8u 0.77 23.82u 0.75
++ 25u 0.75 25.02u 0.3 25.75u 0.3 25.77u 0.77 28.8u 0.77 28.82u 0.75) td=1u
 rcol col_src col 10k
 xcolsrc col vbn 0 otter_colsrc
 xccol col 0 cap_cmim w=36.5u l=36.5u
 
 * phases at vdd_logic with 1 ns edges, through kit cells and otter_lvlshift
-* az closed for cycles 0 to 12, hold_ref tracks 6 to 21, hold_sig 22 to 96
-* hold_ref opens a cycle before hold_sig tracks, because otter_lvlshift's falling output lags its
+* az closed for cycles 0 to 4, hold_ref tracks 6 to 13, hold_sig 14 to 96
+* hold_ref opens at cycle 13, not 14, because otter_lvlshift's falling output lags its
 * rising one by about 13 ns, and hold_sig's stale charge would otherwise reach held_ref
 vdd_l vdd_l 0 {vdd_logic}
-vaz az_l 0 pwl(0 {vdd_logic} 600n {vdd_logic} 601n 0 4999n 0 5000n {vdd_logic}) r=0 td=1u
-vhold_ref hold_ref_l 0 pwl(0 0 300n 0 301n {vdd_logic} 1050n {vdd_logic} 1051n 0 5000n 0) r=0 td=1u
-vhold_sig hold_sig_l 0 pwl(0 0 1100n 0 1101n {vdd_logic} 4800n {vdd_logic} 4801n 0 5000n 0) r=0 td=1u
+vaz az_l 0 pwl(0 {vdd_logic} 200n {vdd_logic} 201n 0 4999n 0 5000n {vdd_logic}) r=0 td=1u
+vhold_ref hold_ref_l 0 pwl(0 0 300n 0 301n {vdd_logic} 650n {vdd_logic} 651n 0 5000n 0) r=0 td=1u
+vhold_sig hold_sig_l 0 pwl(0 0 700n 0 701n {vdd_logic} 4800n {vdd_logic} 4801n 0 5000n 0) r=0 td=1u
 vrange range_l 0 pwl(0 {vdd_logic} 16u {vdd_logic} 16.001u 0)
 xaz_buf az_in az_l vdd_l 0 sg13g2_buf_2
 xaz_inv az_in_b az_l vdd_l 0 sg13g2_inv_2
@@ -65,7 +65,7 @@ let held_step = vector(6)
 let index = 0
 while index < 6
   let start = 1e-6 + 5e-6 * index
-  let signal_time = start + 1000e-9
+  let signal_time = start + 550e-9
   let reset_time = start + 4750e-9
   let held_time = start + 4950e-9
   let signal_level = unset

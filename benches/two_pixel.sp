@@ -40,7 +40,7 @@ cpd_b pd_b 0 8f
 
 * each pd set to one bench level across the deselect before its measured rows
 * pd_b is also held at it for the operating point, which is solved with pixel a alone in reset
-* a switch closes after the previous hold_sig opens and opens before az does, at both lengths
+* a switch closes after the previous hold_sig opens and opens well before hold_ref does, at both lengths
 vpd_set pd_set 0 1.75
 xset_a_n pd_set set_a_n pd_a 0 sg13_hv_nmos w=1u l=0.6u ng=1
 xset_a_p pd_set set_a_p pd_a vdrv sg13_hv_pmos w=1u l=0.5u ng=1

@@ -44,8 +44,8 @@ xreplica4 stack3 gate node vssa sg13_hv_nmos w=6u l=0.6u ng=10
 * rated load: up to 1 pF through 200 kohm or more (the row driver's taper resistors)
 .subckt otter_bias_buffer inp inn out vbn vdda vssa
 xtail tail vbn vssa vssa sg13_hv_nmos w=48u l=4u ng=2 ; 12 uA, twice the 6.1 uA that the rated load draws at 3.6 V
-xinp mirror inp tail vssa sg13_hv_nmos w=40u l=2u ng=4 ; same density as at 6 uA, so the offset holds
-xinn out inn tail vssa sg13_hv_nmos w=40u l=2u ng=4 ; matched to xinp
+xinp mirror inp tail vssa sg13_hv_nmos w=20u l=2u ng=2 ; kept at its 6 uA size, a wider gate would load taper_raw and slow the start-up
+xinn out inn tail vssa sg13_hv_nmos w=20u l=2u ng=2 ; matched to xinp
 xdiode mirror mirror vdda vdda sg13_hv_pmos w=32u l=4u ng=4 ; same vsg as at 6 uA, headroom near vdda at ss_cold
 xload out mirror vdda vdda sg13_hv_pmos w=32u l=4u ng=4 ; matched to xdiode
 xout_cap out vssa cap_cmim w=26u l=26u

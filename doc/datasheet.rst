@@ -139,26 +139,26 @@ Row timing
    * - phase
      - 5 us row (cycles)
      - signals
+   * - az closed
+     - 0 to 4
+     - row_sel, az
    * - signal settles
-     - 0 to 12
-     - row_sel, az; hold_ref tracks from 6
-   * - az opens
-     - 12
-     -
+     - 0 to 13
+     - row_sel; hold_ref tracks from 6
    * - hold_ref opens
-     - 21
+     - 13
      -
    * - hard reset
-     - 22 to 28
-     - row_rst; lag_en and hold_sig from 22
+     - 14 to 20
+     - row_rst; lag_en and hold_sig from 14
    * - fast taper
-     - 28 to 32
+     - 20 to 24
      - row_rst and row_taper
    * - exponential taper and dwell
-     - 32 to 84
+     - 24 to 76
      - row_taper
    * - reset level settles
-     - 84 to 96
+     - 76 to 96
      - lag_en low
    * - hold_sig opens, valid rises
      - 96
@@ -167,7 +167,7 @@ Row timing
      - 98 to 100
      - row_sel low
 
-In a 50 us row every edge but the deselect moves to ten times its cycle, so the row lasts 982 cycles. hold_ref opens nine cycles (450 ns) after az, at least 4.6 time constants of the amplifier's high-range closed loop (87 to 90 ns from its pole in the readout_noise bench, 89 to 97 ns from its crossover in the ds_amp_loop bench, schematic, every corner), so that out_ref takes the charge that az leaves on the amplifier's input as fully as out_sig does. hold_ref opens one cycle before hold_sig starts to track, because the level shifters' outputs fall about 13 ns later than they rise (level-shifter transient, schematic, tt).
+In a 50 us row every edge but the deselect moves to ten times its cycle, so the row lasts 982 cycles. az opens nine cycles (450 ns) before hold_ref, at least 4.6 time constants of the amplifier's high-range closed loop (87 to 90 ns from its pole in the readout_noise bench, 89 to 97 ns from its crossover in the ds_amp_loop bench, schematic, every corner), so that out_ref takes the charge that az leaves on the amplifier's input as fully as out_sig does. The column can still settle after az opens, because the read is the column's change from the opening of hold_ref to that of hold_sig. hold_ref opens one cycle before hold_sig starts to track, because the level shifters' outputs fall about 13 ns later than they rise (level-shifter transient, schematic, tt).
 
 The row driver decodes row_rst and row_taper as follows: row_rst alone drives rst to vdda, both together pull rst towards vtaper through about 220 kOhm, row_taper alone through about 500 kOhm, and neither drives rst to 0 V.
 

@@ -39,3 +39,22 @@ Floating amplifier input in the small-signal benches
 ----------------------------------------------------
 
 The amplifier's input and the held reference node have no dc path when their switches are open, so .op and .noise fail or read a wrong bias. The ds_amp_loop and readout_noise benches hold those switch gates just at the edge of conduction with a bench replica nMOS at 100 pA, which gives a dc path of a few hundred MOhm with its corner near 1 kHz. Its noise is listed on its own line and is counted in the total.
+
+Column source gate filter
+-------------------------
+
+The readout-noise estimate was 204 uV at tt and 230 uV at ff_hot, and 143 uV of it at tt came from the vbn reference chain (xleg2, xvbn, xvbp, xref and xleg1 of otter_bias) through the column source. otter_colsrc now feeds the sink's gate through a 2 MOhm rppd resistor with 3.9 pF of cap_cmim to ground, a corner near 20 kHz. The bias share fell to 43 uV at tt and the total to 156, 133 and 178 uV at tt, ss_cold and ff_hot (readout_noise bench, schematic, with the az share below). Other sizes were run at tt and ff_hot before the az share was counted: 2 MOhm with 9.7 pF gave 152 and 171 uV, 1 MOhm with 7.8 pF 154 and 175 uV, 0.5 MOhm with 7.8 pF 157 and 179 uV, 1 MOhm with 3.9 pF 161 and 184 uV, and 2 MOhm with 1.9 pF 165 and 190 uV. The chosen size needs about 2000 um2 of resistor and 2600 um2 of capacitor. The filtered gate follows vbn with a time constant of 7.8 us at tt and about 9.4 us at ss_cold, far inside the 0.8 ms that vtaper needs after power-up, and every bench solves it in its operating point.
+
+az charge left out of out_ref
+-----------------------------
+
+With hold_ref opening one cycle after az, only about 43% of the step that az leaves on the amplifier's input reached out_ref, because the high range's closed-loop time constant is 87 to 90 ns. The readout_noise bench now counts the rest. A .noise run of the amplifier's input with az closed and hold_ref tracking is integrated from 1 Hz to 1 GHz, scaled by the noise gain from vcm to the amplifier's output and by exp(-t/tau), where t is the time from az to hold_ref read from the sequencer and tau comes from the closed-loop pole seen from vcm, then referred to pd and added to the other terms as uncorrelated. With the first edges this share was 117, 96 and 135 uV at tt, ss_cold and ff_hot, and the totals 195, 164 and 223 uV.
+
+The first repair kept az at cycle 12, opened hold_ref at cycle 21 and moved the whole reset eight cycles later, which shortened the settling after the reset from 20 to 12 cycles. It was replaced by the smaller change below, which leaves the reset where it was. az now opens at cycle 4 and hold_ref stays at cycle 13. The column may still settle after az opens, because the read takes the column's change from hold_ref to hold_sig, and the frame bench now takes the signal level at hold_ref. The az share is 1.4, 1.0 and 1.6 uV at tt, ss_cold and ff_hot. Because out_ref now takes the az switch's charge injection as fully as out_sig, the whole-column read error fell from 1.24% to 0.06% at tt.
+
+Both repairs moved the row_time dark shift, to 2.27 and 2.33 mV at tt (0.54 mV before), and the second to 3.25 mV at ss_cold (2.23 mV before) and 1.33 mV at ff_hot (1.61 mV before). In a 50 us row az opened 500 ns before hold_ref already, so only the 5 us read carried 57% of the az step, and that residue partly hid the reset's own shift. The 50 us reads did not move (-33.5 mV at ss_cold in every run). The shift that row_time now reads is the reset's own. In the first repair's run at tt, pd ended the dwell of a 5 us row 2.8 mV above that of a 50 us row, with C_z starting the row 12 mV above its settled level.
+
+vtaper buffer at its sink limit
+-------------------------------
+
+At ff_hot the fast taper started by drawing 5.6 uA of the vtaper buffer's 6 uA tail, and in the frame bench vtaper rose 135 to 140 mV at the start of each fast taper while taper_raw fell 4.4 mV over eight rows. The tail is now 12 uA, twice the 6.1 uA that the rated load draws at 3.6 V, and the pMOS mirror is doubled to keep its Vsg near vdda at ss_cold. The rise is now 86 to 91 mV and the drift of taper_raw 2.2 mV at ff_hot. What remains is the load current through the buffer's closed-loop output resistance, about 1/gm. A first version also doubled the input pair, which added its gate capacitance to taper_raw and stretched vtaper's start-up from 0.77 to 1.27 ms (to within 5 mV, transient of otter_bias from a 10 us supply ramp, schematic, tt), so the pair was kept at its old size (0.79 ms). The buffer costs 20 uW more at tt, and the frame bench reads 260 uW.

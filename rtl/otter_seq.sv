@@ -19,15 +19,16 @@ module otter_seq (
 );
 
     // phase edges of a 5 us row in 20 MHz cycles
-    // hold_ref opens nine cycles after az, at least 4.6 time constants of the high range's closed loop,
-    // so that the charge frozen by az reaches out_ref as fully as out_sig, and the reset waits for it
+    // az opens nine cycles before hold_ref, at least 4.6 time constants of the high range's closed loop,
+    // so that the charge frozen by az reaches out_ref as fully as out_sig. The column may still settle
+    // after az opens, because the read takes it from hold_ref to hold_sig.
     localparam int unsigned RefTrack   = 6;
-    localparam int unsigned AzOpen     = 12;
-    localparam int unsigned RefOpen    = 21;
-    localparam int unsigned ResetStart = 22;
-    localparam int unsigned FastTaper  = 28;
-    localparam int unsigned SlowTaper  = 32;
-    localparam int unsigned ResetEnd   = 84;
+    localparam int unsigned AzOpen     = 4;
+    localparam int unsigned RefOpen    = 13;
+    localparam int unsigned ResetStart = 14;
+    localparam int unsigned FastTaper  = 20;
+    localparam int unsigned SlowTaper  = 24;
+    localparam int unsigned ResetEnd   = 76;
     localparam int unsigned SigOpen    = 96;
     localparam int unsigned Deselect   = 98;
     localparam int unsigned DeselectLength = 2;
