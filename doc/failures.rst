@@ -58,3 +58,8 @@ vtaper buffer at its sink limit
 -------------------------------
 
 At ff_hot the fast taper started by drawing 5.6 uA of the vtaper buffer's 6 uA tail, and in the frame bench vtaper rose 135 to 140 mV at the start of each fast taper while taper_raw fell 4.4 mV over eight rows. The tail is now 12 uA, twice the 6.1 uA that the rated load draws at 3.6 V, and the pMOS mirror is doubled to keep its Vsg near vdda at ss_cold. The rise is now 86 to 91 mV and the drift of taper_raw 2.2 mV at ff_hot. What remains is the load current through the buffer's closed-loop output resistance, about 1/gm. A first version also doubled the input pair, which added its gate capacitance to taper_raw and stretched vtaper's start-up from 0.77 to 1.27 ms (to within 5 mV, transient of otter_bias from a 10 us supply ramp, schematic, tt), so the pair was kept at its old size (0.79 ms). The buffer costs 20 uW more at tt, and the frame bench reads 260 uW.
+
+Two pixels alternating on one column
+------------------------------------
+
+The two_pixel bench puts a second otter_pixel on the column and the reset drain, with a bench source of 20 mV in series with its column output so that its pd settles about 20 mV above the first pixel's, and alternates the two pixels row by row through two row drivers. Dark low-range reads of each pixel in 5 us rows against 50 us rows differ by 3.67 and 0.70 mV at tt, 4.53 and 1.78 mV at ss_cold, and 2.58 and 0.35 mV at ff_hot (first pixel and offset pixel), against the 2 mV of the project row two_pixel_dark_shift. Against the single-pixel shift that row_time reads (2.33, 3.25 and 1.33 mV), the first pixel's shift is 1.3 mV larger and the offset pixel's 1.0 to 1.6 mV smaller at every corner. That part is the other pixel's reset level, carried into a 5 us row by the lag capacitor. The row is open, and the repair belongs to the reset loop's lag hold, which this bench now covers.
