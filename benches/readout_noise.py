@@ -105,6 +105,8 @@ def main():
         np.logspace(np.log10(freq[0]), 4, 400),
         np.arange(1e4, freq[-1], 1 / (40 * sample_interval))]))
     weight = measure.ds_transfer(grid, sample_interval)
+
+    # every term is integrated from 1 Hz to 1 GHz, and top_decade_pct gives the share of the total in the last decade
     top = grid >= freq[-1] / 10
 
     def on_grid(density):
@@ -149,7 +151,8 @@ def main():
     unsettled = np.exp(-settle_time / settle_tau)
     az_step = unsettled * noise_gain * gain / gain_out
     variance["az"] = (az_step * frozen) ** 2
-    variance_top += (az_step * measure.noise_rms(az_freq[az_freq >= freq[-1] / 10], az_density[az_freq >= freq[-1] / 10])) ** 2
+    az_top = az_freq >= freq[-1] / 10
+    variance_top += (az_step * measure.noise_rms(az_freq[az_top], az_density[az_top])) ** 2
 
     # the hold switches' share is replaced by kT/C on each 1 pF hold capacitor
     if "SIGNOFF_TEMP" not in os.environ:

@@ -250,6 +250,16 @@ def test_pole_needs_a_roll_off():
         measure.pole_frequency(freq, 5 / (1 + 1j * freq / 1e7))
 
 
+def test_pole_refuses_garbled_response():
+    freq = np.logspace(2, 9, 701)
+    response = 5 / (1 + 1j * freq / 1.7e6)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_frequency(freq[:-1], response)
+    response[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.pole_frequency(freq, response)
+
+
 def test_localparams_are_read_by_name(tmp_path):
     path = tmp_path / "seq.sv"
     path.write_text("module m;\n    localparam int unsigned AzOpen = 12;\n    localparam int unsigned RefOpen    = 21;\nendmodule\n")
