@@ -3,7 +3,7 @@
 
 * gate low-pass, corner near 20 khz
 * vbn carries the noise of the whole reference chain, which the sink would copy onto col at five times its current.
-* below the corner the double-sampling transfer is under 0.5, and the filter resistor adds about 15 uV at pd.
+* below the corner the double-sampling transfer is under 0.5, and the filter resistor adds about 36 uV at pd at tt.
 xfilter vbn gate vssa rppd w=0.5u l=194u b=19 ; 20 runs of 194 um, 2 Mohm, about 2000 um2
 xfilter_c1 gate vssa cap_cmim w=36u l=36u ; 1.94 pF
 xfilter_c2 gate vssa cap_cmim w=36u l=36u ; 1.94 pF, 7.8 us with the resistor
