@@ -52,14 +52,14 @@ With hold_ref opening one cycle after az, only about 43% of the step that az lea
 
 The first repair kept az at cycle 12, opened hold_ref at cycle 21 and moved the whole reset eight cycles later, which shortened the settling after the reset from 20 to 12 cycles. It was replaced by the smaller change below, which leaves the reset where it was. az now opens at cycle 4 and hold_ref stays at cycle 13. The column may still settle after az opens, because the read takes the column's change from hold_ref to hold_sig, and the frame bench now takes the signal level at hold_ref. The az share is 1.4, 1.0 and 1.6 uV at tt, ss_cold and ff_hot. Because out_ref now takes the az switch's charge injection as fully as out_sig, the whole-column read error fell from 1.24% to 0.06% at tt.
 
-Both repairs moved the row_time dark shift, to 2.27 and 2.33 mV at tt (0.54 mV before), and the second to 3.25 mV at ss_cold (2.23 mV before) and 1.33 mV at ff_hot (1.61 mV before). In a 50 us row az opened 500 ns before hold_ref already, so only the 5 us read carried 57% of the az step, and that residue partly hid the reset's own shift. The 50 us reads did not move (-33.5 mV at ss_cold in every run). The shift that row_time now reads is the reset's own. In the first repair's run at tt, pd ended the dwell of a 5 us row 2.8 mV above that of a 50 us row, with C_z starting the row 12 mV above its settled level.
+Both repairs moved the row_time dark shift, to 2.27 and 2.33 mV at tt (0.54 mV before), and the second to 3.22 mV at ss_cold (2.23 mV before) and 1.33 mV at ff_hot (1.61 mV before). In a 50 us row az opened 500 ns before hold_ref already, so only the 5 us read carried 57% of the az step, and that residue partly hid the reset's own shift. The 50 us reads did not move (-33.5 mV at ss_cold in every run). The shift that row_time now reads is the reset's own. In the first repair's run at tt, pd ended the dwell of a 5 us row 2.8 mV above that of a 50 us row, with C_z starting the row 12 mV above its settled level.
 
 vtaper buffer at its sink limit
 -------------------------------
 
-At ff_hot the fast taper started by drawing 5.6 uA of the vtaper buffer's 6 uA tail, and in the frame bench vtaper rose 135 to 140 mV at the start of each fast taper while taper_raw fell 4.4 mV over eight rows. The tail is now 12 uA, twice the 6.1 uA that the rated load draws at 3.6 V, and the pMOS mirror is doubled to keep its Vsg near vdda at ss_cold. The rise is now 86 to 91 mV and the drift of taper_raw 2.2 mV at ff_hot. What remains is the load current through the buffer's closed-loop output resistance, about 1/gm. A first version also doubled the input pair, which added its gate capacitance to taper_raw and stretched vtaper's start-up from 0.77 to 1.27 ms (to within 5 mV, transient of otter_bias from a 10 us supply ramp, schematic, tt), so the pair was kept at its old size (0.79 ms). The buffer costs 20 uW more at tt, and the frame bench reads 260 uW.
+At ff_hot the fast taper started by drawing 5.6 uA of the vtaper buffer's 6 uA tail, and in the frame bench vtaper rose 135 to 140 mV at the start of each fast taper while taper_raw fell 4.4 mV over eight rows. The tail is now 12 uA, twice the 6.1 uA that the rated load draws at 3.6 V, and the pMOS mirror is doubled to keep its Vsg near vdda at ss_cold. The rise is now 97 to 105 mV and the drift of taper_raw 2.6 mV at ff_hot, and vtaper at the end of the taper lies within 2.4 mV of taper_raw at ff_hot and 3.8 mV at ss_cold (frame bench, vtaper_error_mv). What remains is the load current through the buffer's closed-loop output resistance, about 1/gm. A first version also doubled the input pair, which gave a rise of 86 to 91 mV but added its gate capacitance to taper_raw and stretched vtaper's start-up from 0.77 to 1.27 ms (to within 5 mV, transient of otter_bias from a 10 us supply ramp, schematic, tt), so the pair was kept at its old size (0.79 ms). The buffer costs 20 uW more at tt, and the frame bench reads 260 uW.
 
 Two pixels alternating on one column
 ------------------------------------
 
-The two_pixel bench puts a second otter_pixel on the column and the reset drain, with a bench source of 20 mV in series with its column output so that its pd settles about 20 mV above the first pixel's, and alternates the two pixels row by row through two row drivers. Dark low-range reads of each pixel in 5 us rows against 50 us rows differ by 3.67 and 0.70 mV at tt, 4.53 and 1.78 mV at ss_cold, and 2.58 and 0.35 mV at ff_hot (first pixel and offset pixel), against the 2 mV of the project row two_pixel_dark_shift. Against the single-pixel shift that row_time reads (2.33, 3.25 and 1.33 mV), the first pixel's shift is 1.3 mV larger and the offset pixel's 1.0 to 1.6 mV smaller at every corner. That part is the other pixel's reset level, carried into a 5 us row by the lag capacitor. The row is open, and the repair belongs to the reset loop's lag hold, which this bench now covers.
+The two_pixel bench puts a second otter_pixel on the column and the reset drain, with a bench source of 20 mV in series with its column output so that its pd settles about 20 mV above the first pixel's, and alternates the two pixels row by row through two row drivers. Dark low-range reads of each pixel in 5 us rows against 50 us rows differ by 3.67 and 0.70 mV at tt, 4.53 and 1.78 mV at ss_cold, and 2.58 and 0.35 mV at ff_hot (first pixel and offset pixel), against the 2 mV of the project row two_pixel_dark_shift. Against the single-pixel shift that row_time reads (2.33, 3.22 and 1.33 mV), the first pixel's shift is 1.3 mV larger and the offset pixel's 1.0 to 1.6 mV smaller at every corner. That part is the other pixel's reset level, carried into a 5 us row by the lag capacitor. With reltol tightened from 1e-4 to 1e-5 the figure at tt moves from 3.67 to 3.62 mV, less than a tenth of its distance from the limit. The row is open, and the repair belongs to the reset loop's lag hold, which this bench now covers.
