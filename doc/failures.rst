@@ -43,7 +43,9 @@ The amplifier's input and the held reference node have no dc path when their swi
 Column source gate filter
 -------------------------
 
-The readout-noise estimate was 204 uV at tt and 230 uV at ff_hot, and 143 uV of it at tt came from the vbn reference chain (xleg2, xvbn, xvbp, xref and xleg1 of otter_bias) through the column source. otter_colsrc now feeds the sink's gate through a 2 MOhm rppd resistor with 3.9 pF of cap_cmim to ground, a corner near 20 kHz. The bias share fell to 43 uV at tt and the total to 156, 133 and 178 uV at tt, ss_cold and ff_hot (readout_noise bench, schematic, with the az share below). Other sizes were run at tt and ff_hot before the az share was counted: 2 MOhm with 9.7 pF gave 152 and 171 uV, 1 MOhm with 7.8 pF 154 and 175 uV, 0.5 MOhm with 7.8 pF 157 and 179 uV, 1 MOhm with 3.9 pF 161 and 184 uV, and 2 MOhm with 1.9 pF 165 and 190 uV. The chosen size needs about 2000 um2 of resistor and 2600 um2 of capacitor. The filtered gate follows vbn with a time constant of 7.8 us at tt and about 9.4 us at ss_cold, far inside the 0.8 ms that vtaper needs after power-up, and every bench solves it in its operating point.
+The readout-noise estimate was 204 uV at tt and 230 uV at ff_hot, and 143 uV of it at tt came from the vbn reference chain (xleg2, xvbn, xvbp, xref and xleg1 of otter_bias) through the column source. otter_colsrc now feeds the sink's gate through a 1 MOhm rppd resistor with 5.8 pF of cap_cmim to ground, a corner near 27 kHz. The bias share fell to 45 uV at tt and the total to 156, 133 and 178 uV at tt, ss_cold and ff_hot (readout_noise bench, schematic, with the az share below).
+
+Other sizes were run at tt and ff_hot before the az share was counted: 2 MOhm with 9.7 pF gave 152 and 171 uV, 1 MOhm with 7.8 pF 154 and 175 uV, 0.5 MOhm with 7.8 pF 157 and 179 uV, 1 MOhm with 3.9 pF 161 and 184 uV, and 2 MOhm with 1.9 pF 165 and 190 uV. 2 MOhm with 3.9 pF was built first and gave the same readout noise as the final size, but the resistor's own noise reaches pd through the reset loop and raised the reset-noise ratio at ff_hot from 0.7135 to 0.7200 (reset_noise bench, voltage figure). The final size gives 0.7184, and 0.5 MOhm with 7.8 pF gave 0.7167 for 1300 um2 more capacitor. The filter needs about 1000 um2 of resistor and 3900 um2 of capacitor. The filtered gate follows vbn with a time constant of 5.8 us at tt, far inside the 0.8 ms that vtaper needs after power-up, and every bench solves it in its operating point.
 
 az charge left out of out_ref
 -----------------------------
@@ -52,7 +54,7 @@ With hold_ref opening one cycle after az, only about 43% of the step that az lea
 
 The first repair kept az at cycle 12, opened hold_ref at cycle 21 and moved the whole reset eight cycles later, which shortened the settling after the reset from 20 to 12 cycles. It was replaced by the smaller change below, which leaves the reset where it was. az now opens at cycle 4 and hold_ref stays at cycle 13. The column may still settle after az opens, because the read takes the column's change from hold_ref to hold_sig, and the frame bench now takes the signal level at hold_ref. The az share is 1.4, 1.0 and 1.6 uV at tt, ss_cold and ff_hot. Because out_ref now takes the az switch's charge injection as fully as out_sig, the whole-column read error fell from 1.24% to 0.06% at tt.
 
-Both repairs moved the row_time dark shift, to 2.27 and 2.33 mV at tt (0.54 mV before), and the second to 3.22 mV at ss_cold (2.23 mV before) and 1.33 mV at ff_hot (1.61 mV before). In a 50 us row az opened 500 ns before hold_ref already, so only the 5 us read carried 57% of the az step, and that residue partly hid the reset's own shift. The 50 us reads did not move (-33.5 mV at ss_cold in every run). The shift that row_time now reads is the reset's own. In the first repair's run at tt, pd ended the dwell of a 5 us row 2.8 mV above that of a 50 us row, with C_z starting the row 12 mV above its settled level.
+Both repairs moved the row_time dark shift, to 2.27 and 2.33 mV at tt (0.54 mV before), and the second to 3.17 mV at ss_cold (2.23 mV before) and 1.47 mV at ff_hot (1.61 mV before). In a 50 us row az opened 500 ns before hold_ref already, so only the 5 us read carried 57% of the az step, and that residue partly hid the reset's own shift. The 50 us reads did not move (-33.5 mV at ss_cold in every run). The shift that row_time now reads is the reset's own. In the first repair's run at tt, pd ended the dwell of a 5 us row 2.8 mV above that of a 50 us row, with C_z starting the row 12 mV above its settled level.
 
 vtaper buffer at its sink limit
 -------------------------------
@@ -62,4 +64,4 @@ At ff_hot the fast taper started by drawing 5.6 uA of the vtaper buffer's 6 uA t
 Two pixels alternating on one column
 ------------------------------------
 
-The two_pixel bench puts a second otter_pixel on the column and the reset drain, with a bench source of 20 mV in series with its column output so that its pd settles about 20 mV above the first pixel's, and alternates the two pixels row by row through two row drivers. Dark low-range reads of each pixel in 5 us rows against 50 us rows differ by 3.67 and 0.70 mV at tt, 4.53 and 1.78 mV at ss_cold, and 2.58 and 0.35 mV at ff_hot (first pixel and offset pixel), against the 2 mV of the project row two_pixel_dark_shift. Against the single-pixel shift that row_time reads (2.33, 3.22 and 1.33 mV), the first pixel's shift is 1.3 mV larger and the offset pixel's 1.0 to 1.6 mV smaller at every corner. That part is the other pixel's reset level, carried into a 5 us row by the lag capacitor. With reltol tightened from 1e-4 to 1e-5 the figure at tt moves from 3.67 to 3.62 mV, less than a tenth of its distance from the limit. The row is open, and the repair belongs to the reset loop's lag hold, which this bench now covers.
+The two_pixel bench puts a second otter_pixel on the column and the reset drain, with a bench source of 20 mV in series with its column output so that its pd settles about 20 mV above the first pixel's, and alternates the two pixels row by row through two row drivers. Dark low-range reads of each pixel in 5 us rows against 50 us rows differ by 3.63 and 0.72 mV at tt, 4.51 and 1.80 mV at ss_cold, and 2.54 and 0.33 mV at ff_hot (first pixel and offset pixel), against the 2 mV of the project row two_pixel_dark_shift. Against the single-pixel shift that row_time reads (2.33, 3.17 and 1.47 mV), the first pixel's shift is 1.1 to 1.3 mV larger and the offset pixel's 1.1 to 1.6 mV smaller at every corner. That part is the other pixel's reset level, carried into a 5 us row by the lag capacitor. With the first filter size, tightening reltol from 1e-4 to 1e-5 moved the figure at tt from 3.67 to 3.62 mV, less than a tenth of its distance from the limit. The row is open, and the repair belongs to the reset loop's lag hold, which this bench now covers.
