@@ -23,11 +23,11 @@ xcolsrc col vbn 0 otter_colsrc
 xccol col 0 cap_cmim w=36.5u l=36.5u
 
 * phases at vdd_logic with 1 ns edges, through kit cells and otter_lvlshift
-* az closed for cycles 0 to 12, hold_ref tracks 6 to 13, hold_sig 14 to 96
+* az closed for cycles 0 to 4, hold_ref tracks 6 to 13, hold_sig 14 to 96
 * hold_ref opens at cycle 13, not 14, because otter_lvlshift's falling output lags its
 * rising one by about 13 ns, and hold_sig's stale charge would otherwise reach held_ref
 vdd_l vdd_l 0 {vdd_logic}
-vaz az_l 0 pwl(0 {vdd_logic} 600n {vdd_logic} 601n 0 4999n 0 5000n {vdd_logic}) r=0 td=1u
+vaz az_l 0 pwl(0 {vdd_logic} 200n {vdd_logic} 201n 0 4999n 0 5000n {vdd_logic}) r=0 td=1u
 vhold_ref hold_ref_l 0 pwl(0 0 300n 0 301n {vdd_logic} 650n {vdd_logic} 651n 0 5000n 0) r=0 td=1u
 vhold_sig hold_sig_l 0 pwl(0 0 700n 0 701n {vdd_logic} 4800n {vdd_logic} 4801n 0 5000n 0) r=0 td=1u
 vrange range_l 0 pwl(0 {vdd_logic} 16u {vdd_logic} 16.001u 0)

@@ -96,7 +96,7 @@ The column is the subcircuit otter_column in top/otter_column.spice.
      - supply
      - analog supply, logic supply of the buffers, ground
 
-vtaper can drive up to 1 pF through 200 kOhm or more and sinks up to 6 uA. The row driver must return the reset line's charge through this pin rather than copy its voltage.
+vtaper can drive up to 1 pF through 200 kOhm or more and sinks up to 12 uA. The row driver must return the reset line's charge through this pin rather than copy its voltage.
 
 Sequencer
 ---------
@@ -139,11 +139,14 @@ Row timing
    * - phase
      - 5 us row (cycles)
      - signals
+   * - az closed
+     - 0 to 4
+     - row_sel, az
    * - signal settles
-     - 0 to 12
-     - row_sel, az; hold_ref tracks from 6
-   * - az opens, hold_ref opens
-     - 12, 13
+     - 0 to 13
+     - row_sel; hold_ref tracks from 6
+   * - hold_ref opens
+     - 13
      -
    * - hard reset
      - 14 to 20
@@ -164,7 +167,7 @@ Row timing
      - 98 to 100
      - row_sel low
 
-In a 50 us row every edge but the deselect moves to ten times its cycle, so the row lasts 982 cycles. hold_ref opens one cycle before hold_sig starts to track, because the level shifters' outputs fall about 13 ns later than they rise (level-shifter transient, schematic, tt).
+In a 50 us row every edge but the deselect moves to ten times its cycle, so the row lasts 982 cycles. az opens nine cycles (450 ns) before hold_ref, at least 4.6 time constants of the amplifier's high-range closed loop (87 to 90 ns from its pole in the readout_noise bench, 89 to 97 ns from its crossover in the ds_amp_loop bench, schematic, every corner), so that out_ref takes the charge that az leaves on the amplifier's input as fully as out_sig does. The column can still settle after az opens, because the read is the column's change from the opening of hold_ref to that of hold_sig. hold_ref opens one cycle before hold_sig starts to track, because the level shifters' outputs fall about 13 ns later than they rise (level-shifter transient, schematic, tt).
 
 The row driver decodes row_rst and row_taper as follows: row_rst alone drives rst to vdda, both together pull rst towards vtaper through about 220 kOhm, row_taper alone through about 500 kOhm, and neither drives rst to 0 V.
 

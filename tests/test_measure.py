@@ -252,3 +252,48 @@ def test_held_read_refuses_a_window_outside_the_record():
         measure.held_read(time, np.zeros(11), 0.5e-6, 2e-6)
     with pytest.raises(measure.MeasureError):
         measure.held_read(time, np.zeros(11), 0.6e-6, 0.5e-6)
+
+# closed-loop pole and sequencer edges
+
+def test_pole_of_rc_low_pass():
+    freq = np.logspace(2, 9, 701)
+    response = 5 / (1 + 1j * freq / 1.7e6)
+    assert measure.pole_frequency(freq, response) == pytest.approx(1.7e6, rel=0.01)
+
+
+def test_pole_is_found_above_the_peak_of_a_band_pass():
+    freq = np.logspace(2, 9, 701)
+    s = 1j * freq
+    response = 5 * (s / 1e3) / (1 + s / 1e3) / (1 + s / 2e6)
+    assert measure.pole_frequency(freq, response) == pytest.approx(2e6, rel=0.02)
+
+
+def test_pole_needs_a_roll_off():
+    freq = np.logspace(2, 5, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_frequency(freq, 5 / (1 + 1j * freq / 1e7))
+
+
+def test_pole_refuses_garbled_response():
+    freq = np.logspace(2, 9, 701)
+    response = 5 / (1 + 1j * freq / 1.7e6)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_frequency(freq[:-1], response)
+    response[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.pole_frequency(freq, response)
+
+
+def test_localparams_are_read_by_name(tmp_path):
+    path = tmp_path / "seq.sv"
+    path.write_text("module m;\n    localparam int unsigned AzOpen = 12;\n    localparam int unsigned RefOpen    = 21;\nendmodule\n")
+    assert measure.localparams(path, ("RefOpen", "AzOpen")) == {"RefOpen": 21, "AzOpen": 12}
+
+
+def test_missing_localparam_fails(tmp_path):
+    path = tmp_path / "seq.sv"
+    path.write_text("module m;\n    localparam int unsigned AzOpen = twelve;\nendmodule\n")
+    with pytest.raises(measure.MeasureError):
+        measure.localparams(path, ("AzOpen",))
+    with pytest.raises(measure.MeasureError):
+        measure.localparams(tmp_path / "none.sv", ("AzOpen",))
