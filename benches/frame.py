@@ -4,12 +4,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from model.measure import (MeasureError, average_power_uw, column, crossings, figure, read_table, run_dir,
+from model.measure import (MeasureError, average_power_uw, column, crossings, figure, held_read, read_table, run_dir,
                            sample_at, worst)
 
 PRIMING_ROWS = 2
 GAIN = {True: 4.0, False: 1.0}
 FULL_SCALE = {True: 1.0, False: 0.5}
+WINDOW = 400e-9
 
 
 def main():
@@ -36,19 +37,18 @@ def main():
 
     errors, col_low, pd_error, rd_margin, ota_margin, hold_margin, vtaper_error = [], [], [], [], [], [], []
     for row in range(PRIMING_ROWS, rows):
-        start, stop = valid_rise[row], time[-1]
+        # valid stays high after the last row, so a window is 400 ns long at most
+        start = valid_rise[row]
         later = valid_fall[valid_fall > start]
-        if len(later):
-            stop = later[0]
+        stop = min(later[0] if len(later) else time[-1], start + WINDOW, time[-1])
         high_range = sample_at(time, wave["range_l"], sig_open[row])[0] > 0.5 * np.max(wave["range_l"])
 
         # column step between the two samples and the held difference inside the valid window
         signal = sample_at(time, wave["col"], ref_open[row] - 2e-9)[0]
         reset = sample_at(time, wave["col"], sig_open[row] - 2e-9)[0]
         expected = GAIN[high_range] * (reset - signal)
-        for at in (start + 100e-9, stop - 10e-9):
-            held = sample_at(time, wave["out_ref"] - wave["out_sig"], at)[0]
-            errors.append(100.0 * abs(held - expected) / FULL_SCALE[high_range])
+        held = held_read(time, wave["out_ref"] - wave["out_sig"], start + 20e-9, stop - 20e-9)
+        errors.append(100.0 * abs(held - expected) / FULL_SCALE[high_range])
 
         # headroom over the read, from the signal phase to hold_sig opening
         read = (time >= ref_track[row]) & (time <= sig_open[row])

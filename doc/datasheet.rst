@@ -160,14 +160,17 @@ Row timing
    * - reset level settles
      - 76 to 96
      - lag_en low
-   * - hold_sig opens, valid rises
+   * - hold_sig opens
      - 96
+     -
+   * - valid rises
+     - 98
      -
    * - deselect
      - 98 to 100
      - row_sel low
 
-In a 50 us row every edge but the deselect moves to ten times its cycle, so the row lasts 982 cycles. az opens nine cycles (450 ns) before hold_ref, at least 4.6 time constants of the amplifier's high-range closed loop (87 to 90 ns from its pole in the readout_noise bench, 89 to 97 ns from its crossover in the ds_amp_loop bench, schematic, every corner), so that out_ref takes the charge that az leaves on the amplifier's input as fully as out_sig does. The column can still settle after az opens, because the read is the column's change from the opening of hold_ref to that of hold_sig. hold_ref opens one cycle before hold_sig starts to track, because the level shifters' outputs fall about 13 ns later than they rise (level-shifter transient, schematic, tt).
+In a 50 us row every edge but the deselect and the rise of valid moves to ten times its cycle, so the row lasts 982 cycles. valid rises two cycles after hold_sig opens at both lengths. az opens nine cycles (450 ns) before hold_ref, at least 4.6 time constants of the amplifier's high-range closed loop (87 to 90 ns from its pole in the readout_noise bench, 89 to 97 ns from its crossover in the ds_amp_loop bench, schematic, every corner), so that out_ref takes the charge that az leaves on the amplifier's input as fully as out_sig does. The column can still settle after az opens, because the read is the column's change from the opening of hold_ref to that of hold_sig. hold_ref opens one cycle before hold_sig starts to track, because the level shifters' outputs fall about 13 ns later than they rise (level-shifter transient, schematic, tt).
 
 The row driver decodes row_rst and row_taper as follows: row_rst alone drives rst to vdda, both together pull rst towards vtaper through about 220 kOhm, row_taper alone through about 500 kOhm, and neither drives rst to 0 V.
 
@@ -183,7 +186,7 @@ During the reset the loop runs from pd through the pixel follower to col, throug
 Reading the output
 ------------------
 
-The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5 us rows the window runs from cycle 96 of one row to cycle 6 of the next, 500 ns. When no row follows, valid stays high until the next row starts. Outside the window out_ref follows the next row's auto-zero level and out_sig the next pixel.
+The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5 us rows the window runs from cycle 98 of one row to cycle 6 of the next, 400 ns. valid rises two cycles after hold_sig opens, because the hold followers need about 100 ns to settle within 0.1 mV at ss, -40 C and 3.6 V (linearity bench, schematic). When no row follows, valid stays high until the next row starts. Outside the window out_ref follows the next row's auto-zero level and out_sig the next pixel.
 
 .. figure:: frame_tt.png
 
