@@ -1,4 +1,4 @@
-reset noise at pd, hard reset against feedback reset at the final taper bias
+reset noise charge at pd, hard reset against feedback reset at the final taper bias
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -12,7 +12,7 @@ csel sel 0 1p
 
 * feedback reset, loop closed, rst held at vtaper through the taper resistor
 cpd pd 0 8f
-xpixel pd rd rst sel col vdda 0 otter_pixel
+xpixel pd rd rst sel col vdda 0 channel otter_pixel_probe
 xcolsrc col vbn 0 otter_colsrc
 xccol col 0 cap_cmim w=36.5u l=36.5u
 xota vref_rst col rd vdda 0 vbp_ptat vdda 0 otter_rst_ota
@@ -22,7 +22,7 @@ crst rst 0 1p
 
 * hard reset, rst at vdda and rd held at 1.75 V by its own source as in a plain 3t pixel
 cpd_hard pd_hard 0 8f
-xpixel_hard pd_hard rd_hard rst_hard sel col_hard vdda 0 otter_pixel
+xpixel_hard pd_hard rd_hard rst_hard sel col_hard vdda 0 channel_hard otter_pixel_probe
 xcolsrc_hard col_hard vbn 0 otter_colsrc
 xccol_hard col_hard 0 cap_cmim w=36.5u l=36.5u
 vrd_hard rd_hard_source 0 1.75
@@ -32,30 +32,58 @@ vrst_hard rst_hard_source 0 {vdd}
 rrst_hard rst_hard_source rst_hard 9k
 crst_hard rst_hard 0 1p
 
+* channel current probes, read as a voltage because .noise takes a node
+vchannel channel pd dc 0
+hchannel sense 0 vchannel 1
+vchannel_hard channel_hard pd_hard dc 0
+hchannel_hard sense_hard 0 vchannel_hard 1
+
+* 1 A into pd for the ac reading of the node capacitance
+ipd 0 pd dc 0 ac 0
+ipd_hard 0 pd_hard dc 0 ac 0
+
 .control
-* operating point check, a failed op would leave the noise runs at a wrong bias
+set wr_singlescale
+set wr_vecnames
+
+* a failed op would leave the noise runs at a wrong bias
 op
 let pd_fb = v(pd)
 let pd_hard = v(pd_hard)
 let rst_fb = v(rst)
-print pd_fb pd_hard rst_fb
-let bias_ok = abs(pd_fb - 1.75) lt 0.1 and abs(pd_hard - 1.75) lt 0.01 and rst_fb gt 2 and rst_fb lt v(vdda)
-setplot const
-let bias_ok_c = op1.bias_ok
+let vdd_v = v(vdda)
+wrdata op.dat pd_fb pd_hard rst_fb vdd_v
 
-noise v(pd) vpix dec 20 1 1e12
-setplot const
-let feedback_uv = 1e6 * noise2.onoise_total
+* channel current and pd voltage, 1 Hz to 1 PHz
+noise v(sense) vpix dec 20 1 1e15
+setplot noise1
+let current_density = onoise_spectrum
+wrdata feedback_current.dat current_density
+noise v(sense_hard) vpix dec 20 1 1e15
+setplot noise3
+let current_density = onoise_spectrum
+wrdata hard_current.dat current_density
+noise v(pd) vpix dec 20 1 1e15
+setplot noise5
+let voltage_density = onoise_spectrum
+wrdata feedback_voltage.dat voltage_density
+noise v(pd_hard) vpix dec 20 1 1e15
+setplot noise7
+let voltage_density = onoise_spectrum
+wrdata hard_voltage.dat voltage_density
 
-noise v(pd_hard) vpix dec 20 1 1e12
-setplot const
-let hard_uv = 1e6 * noise4.onoise_total
-
-if bias_ok_c
-  let ratio = feedback_uv / hard_uv
-  print ratio hard_uv feedback_uv
-else
-  echo "reset_noise: operating point off, no figures"
-end
+* node capacitance, one node driven at a time
+alter vpix acmag = 0
+alter ipd acmag = 1
+ac dec 20 1e3 1e12
+let v_node = v(pd)
+let i_channel = i(vchannel)
+wrdata feedback_node.dat v_node i_channel
+alter ipd acmag = 0
+alter ipd_hard acmag = 1
+ac dec 20 1e3 1e12
+let v_node = v(pd_hard)
+let i_channel = i(vchannel_hard)
+wrdata hard_node.dat v_node i_channel
 .endc
 .end

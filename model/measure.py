@@ -82,6 +82,57 @@ def noise_rms(freq, density, weight=None):
     return math.sqrt(np.trapezoid(power, freq))
 
 
+def channel_charge_rms(freq, current_density, upper=None):
+    """RMS charge carried by a noise current density, integrated up to upper.
+
+    The current density (A/sqrt(Hz)) is divided by 2 pi f, so only charge that
+    passes the probed branch counts.
+    """
+    freq = _check_frequencies(freq)
+    if freq[0] <= 0:
+        raise MeasureError("frequencies must be positive to turn a current into a charge")
+    density = np.abs(np.asarray(current_density, dtype=float))
+    if density.shape != freq.shape:
+        raise MeasureError("density and frequency differ in length")
+    if not np.all(np.isfinite(density)):
+        raise MeasureError("nan or inf in the current density")
+    if upper is not None:
+        if upper > freq[-1] * (1 + 1e-6) or upper <= freq[0]:
+            raise MeasureError(f"upper limit {upper:.3g} Hz lies outside the record")
+        keep = freq <= upper * (1 + 1e-6)
+        freq = freq[keep]
+        density = density[keep]
+    charge = density / (2 * np.pi * freq)
+    return math.sqrt(np.trapezoid(charge ** 2, freq))
+
+
+def node_capacitance(freq, v_node, at, i_branch=None):
+    """Capacitance of a node from an ac run that drives 1 A into it, read at one frequency.
+
+    i_branch is the current that a probed branch returns to the node; that branch
+    is then left out of the reading.
+    """
+    freq = _check_frequencies(freq)
+    v_node = np.asarray(v_node, dtype=complex)
+    if v_node.shape != freq.shape:
+        raise MeasureError("node voltage and frequency differ in length")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:.3g} Hz lies outside the ac record")
+    if np.any(v_node == 0):
+        raise MeasureError("node voltage reads zero: no ac current into the node")
+    current = np.ones_like(v_node)
+    if i_branch is not None:
+        i_branch = np.asarray(i_branch, dtype=complex)
+        if i_branch.shape != freq.shape:
+            raise MeasureError("branch current and frequency differ in length")
+        current = current + i_branch
+    capacitance = np.imag(current / v_node) / (2 * np.pi * freq)
+    value = float(np.interp(math.log(at), np.log(freq), capacitance))
+    if not value > 0:
+        raise MeasureError(f"node capacitance reads {value:.3g} F")
+    return value
+
+
 def ds_transfer(freq, period):
     """Magnitude of the double-sampling transfer, |2 sin(pi f T)|."""
     if period <= 0:

@@ -36,6 +36,63 @@ def test_rc_noise_bandwidth_is_pi_f0_over_2(tmp_path):
     assert bandwidth == pytest.approx(math.pi * corner / 2, rel=0.01)
 
 
+# charge through a reset channel
+
+def channel_charge_case(tmp_path):
+    run_deck(tmp_path, "channel_charge.sp")
+    current = measure.read_table(tmp_path / "channel_charge_current.dat")
+    voltage = measure.read_table(tmp_path / "channel_charge_voltage.dat")
+    node = measure.read_table(tmp_path / "channel_charge_ac.dat")
+    return current, voltage, node
+
+
+def test_channel_charge_leaves_out_the_coupled_source(tmp_path):
+    current, voltage, node = channel_charge_case(tmp_path)
+    capacitance = measure.node_capacitance(node["frequency"], measure.column(node, "node_ac"), 1e6)
+    assert capacitance == pytest.approx(1.25e-12, rel=1e-3)
+    outside = measure.node_capacitance(node["frequency"], measure.column(node, "node_ac"), 1e6,
+                                       measure.column(node, "channel_ac"))
+    assert outside == pytest.approx(1.25e-12, rel=1e-3)
+
+    charge = measure.channel_charge_rms(current["frequency"], measure.column(current, "channel_current"))
+    assert charge / capacitance == pytest.approx(measure.ktc_rms(1.25e-12, 27.0), rel=0.01)
+    assert charge / capacitance == pytest.approx(57.58e-6, rel=0.01)
+
+    # the node voltage holds the coupled source as well, about twice the charge figure
+    rms = measure.noise_rms(voltage["frequency"], measure.column(voltage, "node_voltage"))
+    assert rms > 1.8 * charge / capacitance
+
+
+def test_channel_charge_converges_in_its_upper_limit(tmp_path):
+    current, _, _ = channel_charge_case(tmp_path)
+    freq = current["frequency"]
+    density = measure.column(current, "channel_current")
+    low = measure.channel_charge_rms(freq, density, upper=1e10)
+    high = measure.channel_charge_rms(freq, density, upper=1e15)
+    assert high == pytest.approx(low, rel=0.01)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.channel_charge_rms(freq, density, upper=1e16)
+
+
+def test_channel_charge_refuses_bad_input():
+    freq = np.logspace(0, 6, 61)
+    density = np.full_like(freq, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.channel_charge_rms(freq, density[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.channel_charge_rms(freq[::-1], density)
+    with pytest.raises(measure.MeasureError):
+        measure.channel_charge_rms(np.concatenate(([0.0], freq[1:])), density)
+    garbled = density.copy()
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.channel_charge_rms(freq, garbled)
+    with pytest.raises(measure.MeasureError):
+        measure.node_capacitance(freq, np.zeros_like(freq, dtype=complex), 1e3)
+    with pytest.raises(measure.MeasureError):
+        measure.node_capacitance(freq, 1 / (2j * np.pi * freq * 1e-12), 1e9)
+
+
 # double-sampling transfer
 
 def test_ds_transfer_peaks_and_nulls():
