@@ -17,7 +17,7 @@ xout_cap out vssa cap_cmim w=36u l=36u
 
 * copy of the pixel follower and select at the column current
 .subckt otter_bias_follower gate col vbn vdda vssa
-xfollow vdda gate source vssa sg13_hv_nmos w=1u l=0.6u ng=1
+xfollow vdda gate source vssa sg13_hv_nmos w=2u l=1.2u ng=1
 xselect source vdda col vssa sg13_hv_nmos w=2u l=0.6u ng=1
 xsink col vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
 .ends
@@ -33,10 +33,10 @@ xstep3 raw step2 vdda vdda sg13_hv_pmos w=2u l=41u ng=1
 * ten stacks of four pixel reset channels, diode connected
 * the bottom channel of a stack sits at a few mV of vds like the pixel at the end of the taper,
 * which keeps drain-induced barrier lowering out of g_end
-xreplica1 raw gate stack1 vssa sg13_hv_nmos w=6u l=0.6u ng=10
-xreplica2 stack1 gate stack2 vssa sg13_hv_nmos w=6u l=0.6u ng=10
-xreplica3 stack2 gate stack3 vssa sg13_hv_nmos w=6u l=0.6u ng=10
-xreplica4 stack3 gate node vssa sg13_hv_nmos w=6u l=0.6u ng=10
+xreplica1 raw gate stack1 vssa sg13_hv_nmos w=6u l=2.4u ng=10
+xreplica2 stack1 gate stack2 vssa sg13_hv_nmos w=6u l=2.4u ng=10
+xreplica3 stack2 gate stack3 vssa sg13_hv_nmos w=6u l=2.4u ng=10
+xreplica4 stack3 gate node vssa sg13_hv_nmos w=6u l=2.4u ng=10
 .ends
 
 * unity-gain buffer for vtaper, sinks up to its 6 uA tail
@@ -51,7 +51,7 @@ xload out mirror vdda vdda sg13_hv_pmos w=16u l=4u ng=2
 xout_cap out vssa cap_cmim w=26u l=26u
 .ends
 
-.subckt otter_bias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp vdda vssa
+.subckt otter_bias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp vlag vdda vssa
 * reference, 1 uA in
 xref ibias ibias vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 
@@ -76,13 +76,17 @@ xvbp_ptat vbp_ptat vbp_ptat vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 * reset reference, vpix_rst less the follower drop
 * this follower is scaled up in area at the pixel's vgs to keep its flicker noise off pd
 * the replica loop follower below stays an exact pixel copy
-xref_follow vdda vpix_rst ref_source vssa sg13_hv_nmos w=8.5u l=2.4u ng=1
+xref_follow vdda vpix_rst ref_source vssa sg13_hv_nmos w=4.8u l=2.4u ng=1
 xref_select ref_source vdda vref_rst vssa sg13_hv_nmos w=2u l=0.6u ng=1
 xref_sink vref_rst vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
 
 * replica loop, settles where pd settles
 xloop_ota vref_rst loop_col loop_pd vbp_ptat vdda vssa otter_bias_ota
 xloop_follower loop_pd loop_col vbn vdda vssa otter_bias_follower
+
+* lag precharge level, a unity-gain copy of loop_pd
+* buffered because c_z would otherwise share charge with the replica loop and move vtaper
+xlag_buffer loop_pd vlag vlag vbp_ptat vdda vssa otter_bias_ota
 
 * taper bias
 xgend loop_pd taper_raw taper_raw vbp_ptat vdda vssa otter_bias_gend

@@ -80,7 +80,7 @@ module otter_seq (
             hold_ref  <= 1'b0;
             hold_sig  <= 1'b0;
             valid     <= 1'b0;
-            lag_en    <= 1'b1;
+            lag_en    <= 1'b0;
         end else begin
             active    <= active_next;
             count     <= count_next;
