@@ -4,8 +4,11 @@ OTTER-Column row time, dark low-range read in 5 us and in 50 us rows
 .include benches/row_driver.spice
 
 * rows start on the clock edges at t0 + n * 50 ns; a long row is 982 cycles
+* rows: three short low-range (the third measured), two short high-range (the second measured),
+* then long rows in the high, high, low and high range (the last two measured)
 .param t0=175n short=5u long=49.1u
-.param t_short={t0+2*short} t_long={t0+3*short+2*long}
+.param t_low_short={t0+2*short} t_high_short={t0+4*short}
+.param t_low_long={t0+5*short+2*long} t_high_long={t0+5*short+3*long}
 
 * supplies, the column's own and the bench's
 vdda vdda 0 {vdd}
@@ -35,20 +38,25 @@ vpd_set pd_set 0 1.75
 xset_n pd_set set_n pd 0 sg13_hv_nmos w=1u l=0.6u ng=1
 xset_p pd_set set_p pd vdrv sg13_hv_pmos w=1u l=0.5u ng=1
 vset_n set_n 0 pwl(0 0
-+ {t_short-175n} 0 {t_short-155n} {vdd} {t_short+200n} {vdd} {t_short+220n} 0
-+ {t_long-175n} 0 {t_long-155n} {vdd} {t_long+200n} {vdd} {t_long+220n} 0)
++ {t_low_short-175n} 0 {t_low_short-155n} {vdd} {t_low_short+200n} {vdd} {t_low_short+220n} 0
++ {t_high_short-175n} 0 {t_high_short-155n} {vdd} {t_high_short+200n} {vdd} {t_high_short+220n} 0
++ {t_low_long-175n} 0 {t_low_long-155n} {vdd} {t_low_long+200n} {vdd} {t_low_long+220n} 0
++ {t_high_long-175n} 0 {t_high_long-155n} {vdd} {t_high_long+200n} {vdd} {t_high_long+220n} 0)
 vset_p set_p 0 pwl(0 {vdd}
-+ {t_short-175n} {vdd} {t_short-155n} 0 {t_short+200n} 0 {t_short+220n} {vdd}
-+ {t_long-175n} {vdd} {t_long-155n} 0 {t_long+200n} 0 {t_long+220n} {vdd})
++ {t_low_short-175n} {vdd} {t_low_short-155n} 0 {t_low_short+200n} 0 {t_low_short+220n} {vdd}
++ {t_high_short-175n} {vdd} {t_high_short-155n} 0 {t_high_short+200n} 0 {t_high_short+220n} {vdd}
++ {t_low_long-175n} {vdd} {t_low_long-155n} 0 {t_low_long+200n} 0 {t_low_long+220n} {vdd}
++ {t_high_long-175n} {vdd} {t_high_long-155n} 0 {t_high_long+200n} 0 {t_high_long+220n} {vdd})
 
 * sequencer inputs, changed half a cycle away from the clock edges
 * the clock is a sine squared by the bridge, because buffered 1 ns edges would set the time step over 160 us of rows
 * the 10 ns step of the tran line keeps five points on each period
 vclk clk_a 0 sin({0.5*vdd_logic} {0.5*vdd_logic} 20e6 12.5n 0 -90)
 vrst_n rst_n_a 0 pwl(0 0 85n 0 86n {vdd_logic})
-vstart start_a 0 pwl(0 0 135n 0 136n {vdd_logic} {t_long+1u} {vdd_logic} {t_long+1u+1n} 0)
-vlong long_a 0 pwl(0 0 {t0+12.5u+25n} 0 {t0+12.5u+26n} {vdd_logic})
-vrange range_a 0 0
+vstart start_a 0 pwl(0 0 135n 0 136n {vdd_logic} {t_high_long+1u} {vdd_logic} {t_high_long+1u+1n} 0)
+vlong long_a 0 pwl(0 0 {t0+22.5u+25n} 0 {t0+22.5u+26n} {vdd_logic})
+vrange range_a 0 pwl(0 0 {t0+12.5u+25n} 0 {t0+12.5u+26n} {vdd_logic}
++ {t_low_long-24.5u} {vdd_logic} {t_low_long-24.5u+1n} 0 {t_high_long-24.5u} 0 {t_high_long-24.5u+1n} {vdd_logic})
 
 * power-on hold, released before rst_n
 * the operating point is solved in a hard reset with az closed and both holds tracking,
@@ -60,34 +68,53 @@ xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driv
 
 .control
 save v(out_ref) v(out_sig) v(valid_a) v(range_hi_a)
-tran 10n 162u
+tran 10n 221u
 
-* reads 100 ns into the valid windows after the two measured rows
+* reads 100 ns into the valid windows after the measured rows
 let held = v(out_ref) - v(out_sig)
-let t_valid_short = -1
-let t_valid_long = -1
-meas tran t_valid_short when v(valid_a)=0.6 rise=3
-meas tran t_valid_long when v(valid_a)=0.6 rise=6
+let t_low_short = -1
+let t_high_short = -1
+let t_low_long = -1
+let t_high_long = -1
+meas tran t_low_short when v(valid_a)=0.6 rise=3
+meas tran t_high_short when v(valid_a)=0.6 rise=5
+meas tran t_low_long when v(valid_a)=0.6 rise=8
+meas tran t_high_long when v(valid_a)=0.6 rise=9
 
 * a missed crossing leaves the -1 above, a wrong row shows as a time off the table
-let late_short = abs(t_valid_short - 14.975e-6)
-let late_long = abs(t_valid_long - 161.375e-6)
-if late_short > 100e-9 | late_long > 100e-9
+let late = abs(t_low_short - 14.975e-6) + abs(t_high_short - 24.975e-6)
+let late = late + abs(t_low_long - 171.375e-6) + abs(t_high_long - 220.475e-6)
+if late > 100e-9
   echo "row_time: valid windows not found where the rows put them"
 else
-  let read_short = 1e3
-  let read_long = 1e3
-  let at_short = t_valid_short + 100e-9
-  let at_long = t_valid_long + 100e-9
-  meas tran read_short find held at=$&at_short
-  meas tran read_long find held at=$&at_long
-  meas tran range_short find v(range_hi_a) at=$&at_short
-  meas tran range_long find v(range_hi_a) at=$&at_long
-  if range_short > 0.3 | range_long > 0.3 | read_short > 10 | read_long > 10
-    echo "row_time: a read is missing or not in the low range"
+  let read_low_short = 1e3
+  let read_high_short = 1e3
+  let read_low_long = 1e3
+  let read_high_long = 1e3
+  let range_low_short = 1
+  let range_high_short = 0
+  let range_low_long = 1
+  let range_high_long = 0
+  let at = t_low_short + 100e-9
+  meas tran read_low_short find held at=$&at
+  meas tran range_low_short find v(range_hi_a) at=$&at
+  let at = t_high_short + 100e-9
+  meas tran read_high_short find held at=$&at
+  meas tran range_high_short find v(range_hi_a) at=$&at
+  let at = t_low_long + 100e-9
+  meas tran read_low_long find held at=$&at
+  meas tran range_low_long find v(range_hi_a) at=$&at
+  let at = t_high_long + 100e-9
+  meas tran read_high_long find held at=$&at
+  meas tran range_high_long find v(range_hi_a) at=$&at
+  let reads_ok = abs(read_low_short) < 10 & abs(read_high_short) < 10 & abs(read_low_long) < 10 & abs(read_high_long) < 10
+  let ranges_ok = range_low_short < 0.3 & range_low_long < 0.3 & range_high_short > 0.9 & range_high_long > 0.9
+  if reads_ok & ranges_ok
+    let dark_shift_mv = 1000 * abs(read_low_long - read_low_short)
+    let dark_shift_high_mv = 1000 * abs(read_high_long - read_high_short)
+    print read_low_short read_low_long read_high_short read_high_long dark_shift_mv dark_shift_high_mv
   else
-    let dark_shift_mv = 1000 * abs(read_long - read_short)
-    print read_short read_long dark_shift_mv
+    echo "row_time: a read is missing or not in its range"
   end
 end
 .endc

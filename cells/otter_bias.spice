@@ -29,7 +29,7 @@ xstep1 step1 vbp_ptat vdda vdda sg13_hv_pmos w=8u l=20u ng=1
 xsink1 step1 step1 vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xstep2 step2 step1 vssa vssa sg13_hv_nmos w=4u l=20u ng=1
 xsource2 step2 step2 vdda vdda sg13_hv_pmos w=8u l=2u ng=1
-xstep3 raw step2 vdda vdda sg13_hv_pmos w=2u l=41u ng=1
+xstep3 raw step2 vdda vdda sg13_hv_pmos w=2u l=25u ng=1
 * ten stacks of four pixel reset channels, diode connected
 * the bottom channel of a stack sits at a few mV of vds like the pixel at the end of the taper,
 * which keeps drain-induced barrier lowering out of g_end
@@ -49,6 +49,17 @@ xinn out inn tail vssa sg13_hv_nmos w=20u l=2u ng=2
 xdiode mirror mirror vdda vdda sg13_hv_pmos w=16u l=4u ng=2
 xload out mirror vdda vdda sg13_hv_pmos w=16u l=4u ng=2
 xout_cap out vssa cap_cmim w=26u l=26u
+.ends
+
+* unity-gain copy of the replica pd level for the lag precharge
+* nmos pair, because a 1.75 V input leaves the pmos pair of otter_bias_ota no headroom at ss_cold
+.subckt otter_bias_lag_buffer inp out vbn vdda vssa
+* tail near 1 uA from vbn
+xtail tail vbn vssa vssa sg13_hv_nmos w=4u l=4u ng=1
+xinp mirror inp tail vssa sg13_hv_nmos w=8u l=2u ng=1
+xinn out out tail vssa sg13_hv_nmos w=8u l=2u ng=1
+xdiode mirror mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xload out mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 .ends
 
 .subckt otter_bias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp vlag vdda vssa
@@ -84,9 +95,9 @@ xref_sink vref_rst vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
 xloop_ota vref_rst loop_col loop_pd vbp_ptat vdda vssa otter_bias_ota
 xloop_follower loop_pd loop_col vbn vdda vssa otter_bias_follower
 
-* lag precharge level, a unity-gain copy of loop_pd
+* lag precharge level
 * buffered because c_z would otherwise share charge with the replica loop and move vtaper
-xlag_buffer loop_pd vlag vlag vbp_ptat vdda vssa otter_bias_ota
+xlag_buffer loop_pd vlag vbn vdda vssa otter_bias_lag_buffer
 
 * taper bias
 xgend loop_pd taper_raw taper_raw vbp_ptat vdda vssa otter_bias_gend

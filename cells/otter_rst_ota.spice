@@ -17,14 +17,14 @@ xinn out inn_up tail vdda sg13_hv_pmos w=20u l=1u ng=2
 xdiode mirror mirror vssa vssa sg13_hv_nmos w=2u l=4u ng=1
 xload out mirror vssa vssa sg13_hv_nmos w=2u l=4u ng=1
 
-* lag branch, gm r_z g_sf near 4.3 above the lag zero, c_rd is the row's 0.5 pF of drains
+* lag branch, gm r_z g_sf 3.3 to 3.7 above the lag zero, c_rd is the row's 0.5 pF of drains
+* a longer r_z drops the mid-taper margin under 30 deg at ss_cold
 xrz lag hold vssa rppd w=0.5u l=600u b=0
-* c_z 8.4 pF (5600 um2), lag zero near 52 kHz
-* large because pixel mismatch spreads the end-of-taper conductance from about 1 to 18 nS
+* c_z 8.4 pF (5600 um2), lag zero near 62 kHz
+* large because pixel mismatch spreads the end-of-taper conductance from about 1.5 to 9 nS
 xcz hold vssa cap_cmim w=75u l=75u
 
-* lag hold, open between resets so c_z keeps the settled rd level
-* without it rd drifts between resets and c_z brings the drift back as a slow tail in a 5 us row
+* lag hold, open between resets so c_z does not follow rd to its rail
 * the switch sits on the rd side of r_z, so the resistor's own capacitance stays at the held level
 xhold_n out lag_en lag vssa sg13_hv_nmos w=2u l=0.6u ng=1
 xhold_p out lag_en_b lag vdda sg13_hv_pmos w=2u l=0.5u ng=1
