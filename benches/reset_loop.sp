@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 ibias vdda ibias dc 1u
 vpix vpix_source 0 1.75
 rpix vpix_source vpix_rst 1k
-xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp vlag vdda 0 otter_bias
+xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda 0 otter_bias
 
 * pixel, column and row lines
 cpd pd 0 8f
@@ -22,7 +22,7 @@ rrst rst_step rst 500k
 crst rst 0 1p
 
 * reset ota, loop broken at rd
-xota vref_rst col ota_out vdda 0 vlag vbp_ptat vdda 0 otter_rst_ota
+xota vref_rst col ota_out vdda 0 lag vbp_ptat vdda 0 otter_rst_ota
 crd ota_out 0 0.5p
 vprobe ota_out rd dc 0 ac 0
 iprobe 0 rd dc 0 ac 0

@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 ibias vdda ibias dc 1u
 vpix vpix_source 0 dc 1.75 ac 1
 rpix vpix_source vpix_rst 1k
-xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp vlag vdda 0 otter_bias
+xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda 0 otter_bias
 vsel sel_source 0 {vdd}
 rsel sel_source sel 9k
 csel sel 0 1p
@@ -15,7 +15,7 @@ cpd pd 0 8f
 xpixel pd rd rst sel col vdda 0 channel otter_pixel_probe
 xcolsrc col vbn 0 otter_colsrc
 xccol col 0 cap_cmim w=36.5u l=36.5u
-xota vref_rst col rd vdda 0 vlag vbp_ptat vdda 0 otter_rst_ota
+xota vref_rst col rd vdda 0 lag vbp_ptat vdda 0 otter_rst_ota
 crd rd 0 0.5p
 rrst vtaper rst 500k
 crst rst 0 1p

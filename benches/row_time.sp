@@ -107,9 +107,11 @@ else
   let at = t_high_long + 100e-9
   meas tran read_high_long find held at=$&at
   meas tran range_high_long find v(range_hi_a) at=$&at
-  let reads_ok = abs(read_low_short) < 10 & abs(read_high_short) < 10 & abs(read_low_long) < 10 & abs(read_high_long) < 10
-  let ranges_ok = range_low_short < 0.3 & range_low_long < 0.3 & range_high_short > 0.9 & range_high_long > 0.9
-  if reads_ok & ranges_ok
+  let reads_ok = abs(read_low_short) lt 10 and abs(read_high_short) lt 10
+  let reads_ok = reads_ok and abs(read_low_long) lt 10 and abs(read_high_long) lt 10
+  let ranges_ok = range_low_short lt 0.3 and range_low_long lt 0.3
+  let ranges_ok = ranges_ok and range_high_short gt 0.9 and range_high_long gt 0.9
+  if reads_ok and ranges_ok
     let dark_shift_mv = 1000 * abs(read_low_long - read_low_short)
     let dark_shift_high_mv = 1000 * abs(read_high_long - read_high_short)
     print read_low_short read_low_long read_high_short read_high_long dark_shift_mv dark_shift_high_mv

@@ -24,7 +24,7 @@ vdda_ref vdda_ref 0 {vdd}
 iibias_ref vdda_ref ibias_ref 1u
 vpix_ref vpix_ref_src 0 1.75
 rpix_ref vpix_ref_src vpix_ref 1k
-xbias_ref ibias_ref vpix_ref vref_ref vtaper_ref vbn_ref vbp_ref vbp_ptat_ref vcasn_ref vcasp_ref vlag_ref
+xbias_ref ibias_ref vpix_ref vref_ref vtaper_ref vbn_ref vbp_ref vbp_ptat_ref vcasn_ref vcasp_ref lag_ref
 + vdda_ref 0 otter_bias
 rtaper_ref vtaper_ref taper_ref_load 200k
 ctaper_ref taper_ref_load 0 1p
@@ -76,12 +76,12 @@ xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driv
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_ref) v(out_sig) v(valid_a) v(xcol.xota.lag) v(xcol.vlag) v(vtaper) v(vtaper_ref)
+save v(out_ref) v(out_sig) v(valid_a) v(xcol.xota.lag) v(xcol.xbias.lag_level) v(vtaper) v(vtaper_ref)
 tran 10n 70.5u
 let held = v(out_ref) - v(out_sig)
 let valid = v(valid_a)
 let lag = v(xcol.xota.lag)
-let vlag = v(xcol.vlag)
+let vlag = v(xcol.xbias.lag_level)
 let taper = v(vtaper)
 let taper_ref = v(vtaper_ref)
 wrdata startup.dat held valid lag vlag taper taper_ref

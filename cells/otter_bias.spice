@@ -51,18 +51,18 @@ xload out mirror vdda vdda sg13_hv_pmos w=16u l=4u ng=2
 xout_cap out vssa cap_cmim w=26u l=26u
 .ends
 
-* unity-gain copy of the replica pd level for the lag precharge
+* unity-gain follower for the lag precharge
 * nmos pair, because a 1.75 V input leaves the pmos pair of otter_bias_ota no headroom at ss_cold
-.subckt otter_bias_lag_buffer inp out vbn vdda vssa
-* tail near 1 uA from vbn
-xtail tail vbn vssa vssa sg13_hv_nmos w=4u l=4u ng=1
+.subckt otter_bias_nbuffer inp out vbn vdda vssa
+* tail near 2 uA from vbn, slews c_z through the power-up window
+xtail tail vbn vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xinp mirror inp tail vssa sg13_hv_nmos w=8u l=2u ng=1
 xinn out out tail vssa sg13_hv_nmos w=8u l=2u ng=1
 xdiode mirror mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xload out mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 .ends
 
-.subckt otter_bias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp vlag vdda vssa
+.subckt otter_bias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda vssa
 * reference, 1 uA in
 xref ibias ibias vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 
@@ -95,9 +95,19 @@ xref_sink vref_rst vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
 xloop_ota vref_rst loop_col loop_pd vbp_ptat vdda vssa otter_bias_ota
 xloop_follower loop_pd loop_col vbn vdda vssa otter_bias_follower
 
-* lag precharge level
+* power-up window, about 18 us: 250 nA from vbp charges 3 pF past the inverter threshold
+xpor_source por vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xpor_cap por vssa cap_cmim w=45u l=45u
+xpor_inv_n charge por vssa vssa sg13_hv_nmos w=1u l=2u ng=1
+xpor_inv_p charge por vdda vdda sg13_hv_pmos w=1u l=2u ng=1
+xpor_buf_n charge_b charge vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
+xpor_buf_p charge_b charge vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+
+* lag precharge, the reset ota's lag node set to the replica pd level through the power-up window
 * buffered because c_z would otherwise share charge with the replica loop and move vtaper
-xlag_buffer loop_pd vlag vbn vdda vssa otter_bias_lag_buffer
+xlag_buffer loop_pd lag_level vbn vdda vssa otter_bias_nbuffer
+xlag_charge_n lag_level charge lag vssa sg13_hv_nmos w=2u l=0.6u ng=1
+xlag_charge_p lag_level charge_b lag vdda sg13_hv_pmos w=2u l=0.5u ng=1
 
 * taper bias
 xgend loop_pd taper_raw taper_raw vbp_ptat vdda vssa otter_bias_gend

@@ -1,5 +1,5 @@
 * otter_rst_ota
-.subckt otter_rst_ota inp inn out lag_en lag_en_b vlag vbp_ptat vdda vssa
+.subckt otter_rst_ota inp inn out lag_en lag_en_b lag vbp_ptat vdda vssa
 * ptat tail, 1.3 uA at 27 C
 xtail tail vbp_ptat vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 
@@ -24,14 +24,9 @@ xrz lag hold vssa rppd w=0.5u l=600u b=0
 * large because pixel mismatch spreads the end-of-taper conductance from about 1.5 to 9 nS
 xcz hold vssa cap_cmim w=75u l=75u
 
-* lag hold, open between resets so c_z does not follow rd to its rail
+* lag hold, open between resets and through rst_n so c_z keeps the settled rd level
+* lag is a port so that otter_bias can precharge it after power-up
 * the switch sits on the rd side of r_z, so the resistor's own capacitance stays at the held level
 xhold_n out lag_en lag vssa sg13_hv_nmos w=2u l=0.6u ng=1
 xhold_p out lag_en_b lag vdda sg13_hv_pmos w=2u l=0.5u ng=1
-
-* lag precharge, open while the lag hold conducts
-* c_z is refreshed to the replica loop's pd level between resets and through rst_n,
-* so the first reset after power-up finds it settled instead of at the ota's upper rail
-xcharge_n vlag lag_en_b lag vssa sg13_hv_nmos w=2u l=0.6u ng=1
-xcharge_p vlag lag_en lag vdda sg13_hv_pmos w=2u l=0.5u ng=1
 .ends

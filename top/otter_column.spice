@@ -5,14 +5,14 @@
 * pixel, column and reset loop
 xpixel pd rd rst sel col vdda vssa otter_pixel
 xcolsrc col vbn vssa otter_colsrc
-xota vref_rst col rd lag_en lag_en_b vlag vbp_ptat vdda vssa otter_rst_ota
+xota vref_rst col rd lag_en lag_en_b lag vbp_ptat vdda vssa otter_rst_ota
 
 * double sampling and hold
 xdsamp col ds_out vcm az az_b range range_b vbn vbp vcasn vcasp vdda vssa otter_dsamp
 xhold ds_out out_ref out_sig hold_ref hold_ref_b hold_sig hold_sig_b vbp vdda vssa otter_hold
 
 * bias lines
-xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp vlag vdda vssa otter_bias
+xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda vssa otter_bias
 
 * switch clocks
 xaz_buf az_in az_l vdd_l vssa sg13g2_buf_2
