@@ -39,3 +39,35 @@ Floating amplifier input in the small-signal benches
 ----------------------------------------------------
 
 The amplifier's input and the held reference node have no dc path when their switches are open, so .op and .noise fail or read a wrong bias. The ds_amp_loop and readout_noise benches hold those switch gates just at the edge of conduction with a bench replica nMOS at 100 pA, which gives a dc path of a few hundred MOhm with its corner near 1 kHz. Its noise is listed on its own line and is counted in the total.
+
+Reset-noise ratio and margins over mismatch at every corner
+-----------------------------------------------------------
+
+With the reset-noise row read as the charge through the reset channel, ten fixed-seed samples gave ratios up to 0.720 at tt, 0.753 at ss_cold and 0.704 at ff_hot, and end-of-taper margins down to 49.5 degrees at ss_cold (reset_noise and reset_loop benches, ten samples at each corner). The end-of-taper conductance spread from 0.5 to 20 nS at ss_cold. Both the lowest conductances (the crossover falls onto the lag network's phase dip) and the highest (the crossover runs past the pole of R_z against C_rd) lost margin. Each attempt below was checked with ten samples at ss_cold.
+
+1. Pixel follower from 1 um by 0.6 um to 2 um by 1.2 um, with the replica loop's copy alike. The follower offset against its replica fell from -24 to +23 mV to -14 to +12 mV, but the conductance still spread from 0.64 to 12 nS. End margins ran from 51.4 to 72.7 degrees and the worst margin over the taper fell to between 25.8 and 29.4 degrees, because the larger follower lowers the column pole.
+2. Reset channel lengthened from 0.6 um to 2.4 um, with the replica stack alike, which halves its threshold mismatch. The conductance spread fell to 0.85 to 7.6 nS and every end margin reached 56.7 degrees, but the taper margins stayed between 25.3 and 29.0 degrees.
+3. R_z shortened from 720 um to 600 um of rppd (gm R_z G_sf from 4.5 to 3.7 at ss_cold). The taper margins rose to 30.4 degrees or more and the ratio to 0.60 or less, but the sample with the lowest conductance (0.85 nS) kept an end margin of only 51.4 degrees.
+4. Final taper conductance raised 1.64 times (the last PTAT step in otter_bias_gend from 41 um to 25 um long), and the reference follower in otter_bias resized to 4.8 um by 2.4 um so that pd settles at vpix_rst again. Every row was met on every sample at tt, ss_cold and ff_hot. The stretch ratio of 0.6 is missed by 0.001 at tt and 0.008 at ff_hot, on sample 5 each time.
+
+The larger follower adds about 2 fF to pd at low frequency and about 5.7 fF above the column pole, and its gate noise raises the voltage ratio at pd (reported row reset_noise_ratio_voltage) to about 0.93. That noise only moves charge inside pd.
+
+Row time at ss_cold
+-------------------
+
+The dark low-range read of a 5 us row lay 2.23 mV from that of a 50 us row at ss_cold (row_time bench). Each attempt was run at ss_cold. The figure in the high range is read at the output, so it is four times the column-referred shift.
+
+1. With the larger pixel follower, the 2.4 um reset channel and R_z of 600 um (the loop of attempt 3 above), the shift grew to 2.83 mV, because the end-of-taper conductance fell to 2.4 nS and the loop grew slower.
+2. Final taper conductance raised 1.64 times, and the lag node refreshed from a buffered copy of the replica loop's pd level whenever lag_en was low. The shift was 1.16 mV at ss_cold, but 0.61 mV at tt and 2.79 mV at ff_hot. The refresh level lies 1 to 4 mV from the level that the last reset settled to (the buffer's own offset), and a 5 us row does not recover that difference.
+3. The lag node precharged only through a power-up window, so that C_z holds the settled level between resets again. The shift is 0.23 mV at tt, 1.82 mV at ss_cold and 1.96 mV at ff_hot (8.0 mV and 10.1 mV at the output in the high range). The margin at ff_hot is small.
+
+Lag capacitor and taper bias after power-up
+-------------------------------------------
+
+With lag_en held high while rst_n was low, C_z charged to the reset OTA's upper rail and the first rows after release read up to 252 mV off at ss_cold. lag_en is now low while rst_n is asserted, and otter_bias drives the lag node to the replica loop's pd level for about 18 us after power-up (2 to 5 mV above it at the end of that window, transients of otter_bias alone). The startup testbench then showed that vtaper itself had not started: the replica reset channel carries well under 1 nA, and taper_raw needs 0.7 to 1.3 ms to come within 5 mV (7 mV of 2.56 V at 30 us at tt). With vtaper near 0 V the taper simply switches the reset off, so the reads agree from row to row at tt without any feedback reset. The testbench now fails whenever vtaper lies more than 3 mV from a bias block on steady supplies at the second row.
+
+1. Lag node refreshed whenever lag_en is low. This moved row_time at ff_hot to 2.79 mV (above) and left vtaper unchanged.
+2. Replica gates driven by a unity-gain follower of the replica's drain, so that only the drain's few fF are charged by the PTAT current, with a 12 nA kick into the drain through the power-up window. vtaper came within 0.3 mV of its settled value 30 us after power-up at tt, ss_cold and ff_hot (otter_bias alone). Any transistor on the replica's drain, even one held off, made gmin and source stepping fail in the testbenches' operating points, and reset_noise read a ratio of 0.93 from ngspice's transient fallback, so it was not kept.
+3. The same follower, kicked instead by pulling the gate of the last PTAT mirror step down through the window. The operating point converged, but the replica's drain fell 1.5 V when the kick ended (the switch edge reaches the vbn line shared with the follower's tail, and the follower's input capacitance couples its tail swing into the drain), and it needed tens of us to recover.
+
+startup_second_row stays open. A fast start of the taper replica, and a startup testbench whose rst_n is held past it, are still to come.
