@@ -70,9 +70,11 @@ def main():
     figure("pixel_pole_khz", pole / 1e3)
     figure("pixel_cap_ff", 1e15 * scalar(op, "g_end") / (2 * math.pi * pole))
 
-    # replica loop and vtaper buffer
+    # replica loop, taper replica loop and vtaper buffer
     freq, ratio, _ = return_ratio(folder, "replica_v", "replica_i")
     figure("replica_pm_deg", phase_margin(freq, ratio)[0])
+    freq, ratio, _ = return_ratio(folder, "taper_v", "taper_i")
+    figure("taper_replica_pm_deg", phase_margin(freq, ratio)[0])
     freq, ratio, _ = return_ratio(folder, "buffer_v", "buffer_i")
     figure("vtaper_buffer_pm_deg", phase_margin(freq, ratio)[0])
 

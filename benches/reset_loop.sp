@@ -32,7 +32,17 @@ xrep_ota vref_rst rep_col rep_out vbp_ptat vdda 0 otter_bias_ota
 vrprobe rep_out rep_pd dc 0 ac 0
 irprobe 0 rep_pd dc 0 ac 0
 xrep_follower rep_pd rep_col vbn vdda 0 otter_bias_follower
-xrep_gend rep_pd rep_raw rep_raw vbp_ptat vdda 0 otter_bias_gend
+xrep_gend rep_pd rep_drain rep_raw vbp_ptat 0 vdda 0 otter_bias_gend
+xrep_taper_amp rep_drain rep_raw vbn vdda 0 otter_bias_taper_amp
+xrep_drain_cap rep_drain 0 cap_cmim w=5.8u l=5.8u
+
+* taper replica and its follower, broken at the replica gates, its source on a copy of rep_pd
+etap_source tap_node 0 rep_pd 0 1
+xtap_gend tap_node tap_drain tap_gate vbp_ptat 0 vdda 0 otter_bias_gend
+xtap_amp tap_drain tap_out vbn vdda 0 otter_bias_taper_amp
+xtap_drain_cap tap_drain 0 cap_cmim w=5.8u l=5.8u
+vtprobe tap_out tap_gate dc 0 ac 0
+itprobe 0 tap_gate dc 0 ac 0
 
 * vtaper buffer copy at its rated load, 1 pF through 200 kohm
 xbuf_copy vtaper buf_in buf_out vbn vdda 0 otter_bias_buffer
@@ -103,6 +113,19 @@ ac dec 20 1e-2 1e10
 let i_probe = i(vrprobe)
 wrdata replica_i i_probe
 alter @irprobe[acmag] = 0
+
+* taper replica loop
+alter @vtprobe[acmag] = 1
+ac dec 20 1e-2 1e10
+let v_driver = v(tap_out)
+let v_load = v(tap_gate)
+wrdata taper_v v_driver v_load
+alter @vtprobe[acmag] = 0
+alter @itprobe[acmag] = 1
+ac dec 20 1e-2 1e10
+let i_probe = i(vtprobe)
+wrdata taper_i i_probe
+alter @itprobe[acmag] = 0
 
 * vtaper buffer
 alter @vbprobe[acmag] = 1

@@ -23,13 +23,15 @@ xsink col vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
 .ends
 
 * replica reset channel on the node where pd settles
-.subckt otter_bias_gend node raw gate vbp_ptat vdda vssa
+.subckt otter_bias_gend node raw gate vbp_ptat boost vdda vssa
 * g_end kT/q per pixel channel, three steps down from the ptat reference
 xstep1 step1 vbp_ptat vdda vdda sg13_hv_pmos w=8u l=20u ng=1
 xsink1 step1 step1 vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xstep2 step2 step1 vssa vssa sg13_hv_nmos w=4u l=20u ng=1
 xsource2 step2 step2 vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 xstep3 raw step2 vdda vdda sg13_hv_pmos w=2u l=25u ng=1
+* start-up boost, about 0.5 uA through the step2 diode, so about 10 nA into raw
+xboost step2 boost vssa vssa sg13_hv_nmos w=0.3u l=150u ng=1
 * ten stacks of four pixel reset channels, diode connected
 * the bottom channel of a stack sits at a few mV of vds like the pixel at the end of the taper,
 * which keeps drain-induced barrier lowering out of g_end
@@ -49,6 +51,16 @@ xinn out inn tail vssa sg13_hv_nmos w=20u l=2u ng=2
 xdiode mirror mirror vdda vdda sg13_hv_pmos w=16u l=4u ng=2
 xload out mirror vdda vdda sg13_hv_pmos w=16u l=4u ng=2
 xout_cap out vssa cap_cmim w=26u l=26u
+.ends
+
+* follower of the taper replica's drain, drives the replica gates
+* small input pair, because its gate capacitance couples the tail's swing into the drain
+.subckt otter_bias_taper_amp inp out vbn vdda vssa
+xtail tail vbn vssa vssa sg13_hv_nmos w=2u l=4u ng=1
+xinp mirror inp tail vssa sg13_hv_nmos w=1u l=1u ng=1
+xinn out out tail vssa sg13_hv_nmos w=1u l=1u ng=1
+xdiode mirror mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xload out mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1
 .ends
 
 * unity-gain follower for the lag precharge
@@ -110,6 +122,11 @@ xlag_charge_n lag_level charge lag vssa sg13_hv_nmos w=2u l=0.6u ng=1
 xlag_charge_p lag_level charge_b lag vdda sg13_hv_pmos w=2u l=0.5u ng=1
 
 * taper bias
-xgend loop_pd taper_raw taper_raw vbp_ptat vdda vssa otter_bias_gend
+* the replica gates are driven by a follower of the replica's drain, so that the PTAT current
+* charges the drain's 50 fF and not forty gates. A diode-connected replica took about 1 ms to start.
+* the drain capacitor keeps the loop stable at the boosted current of the power-up window
+xgend loop_pd taper_drain taper_raw vbp_ptat charge vdda vssa otter_bias_gend
+xtaper_amp taper_drain taper_raw vbn vdda vssa otter_bias_taper_amp
+xdrain_cap taper_drain vssa cap_cmim w=5.8u l=5.8u
 xbuffer taper_raw vtaper vtaper vbn vdda vssa otter_bias_buffer
 .ends
