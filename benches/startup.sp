@@ -76,11 +76,11 @@ xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driv
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_ref) v(out_sig) v(valid_a) v(xcol.xota.lag) v(xcol.xbias.lag_level) v(vtaper) v(vtaper_ref)
+save v(out_ref) v(out_sig) v(valid_a) v(xcol.lag) v(xcol.xbias.lag_level) v(vtaper) v(vtaper_ref)
 tran 10n 70.5u
 let held = v(out_ref) - v(out_sig)
 let valid = v(valid_a)
-let lag = v(xcol.xota.lag)
+let lag = v(xcol.lag)
 let vlag = v(xcol.xbias.lag_level)
 let taper = v(vtaper)
 let taper_ref = v(vtaper_ref)

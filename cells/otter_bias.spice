@@ -69,7 +69,8 @@ xload out mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1
 * tail near 2 uA from vbn, slews c_z through the power-up window
 xtail tail vbn vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xinp mirror inp tail vssa sg13_hv_nmos w=8u l=2u ng=1
-xinn out out tail vssa sg13_hv_nmos w=8u l=2u ng=1
+* narrower, so out sits 11 to 18 mV above inp, near the level where rd is held after each reset
+xinn out out tail vssa sg13_hv_nmos w=6.5u l=2u ng=1
 xdiode mirror mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xload out mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 .ends

@@ -59,15 +59,15 @@ The dark low-range read of a 5 us row lay 2.23 mV from that of a 50 us row at ss
 
 1. With the larger pixel follower, the 2.4 um reset channel and R_z of 600 um (the loop of attempt 3 above), the shift grew to 2.83 mV, because the end-of-taper conductance fell to 2.4 nS and the loop grew slower.
 2. Final taper conductance raised 1.64 times, and the lag node refreshed from a buffered copy of the replica loop's pd level whenever lag_en was low. The shift was 1.16 mV at ss_cold, but 0.61 mV at tt and 2.79 mV at ff_hot. The refresh level lies 1 to 4 mV from the level that the last reset settled to (the buffer's own offset), and a 5 us row does not recover that difference.
-3. The lag node precharged only through a power-up window, so that C_z holds the settled level between resets again. The shift is 0.23 mV at tt, 1.82 mV at ss_cold and 1.96 mV at ff_hot (8.0 mV and 10.1 mV at the output in the high range). The margin at ff_hot is small.
+3. The lag node precharged only through a power-up window, so that C_z holds the settled level between resets again. The shift is 0.23 mV at tt, 1.82 mV at ss_cold and 1.96 mV at ff_hot (8.0 mV and 10.1 mV at the output in the high range). With reltol tightened from 1e-4 to 1e-5 in copies of the same decks, the shift reads 1.40 mV at ss_cold and 2.48 mV at ff_hot. The figure is therefore not converged in the solver's tolerance to better than about 0.5 mV, and at ff_hot the row is met only at the sign-off tolerance. These runs were made before the taper replica's follower was added, which leaves the operating point of the rows unchanged.
 
 Lag capacitor and taper bias after power-up
 -------------------------------------------
 
-With lag_en held high while rst_n was low, C_z charged to the reset OTA's upper rail and the first rows after release read up to 252 mV off at ss_cold. lag_en is now low while rst_n is asserted, and otter_bias drives the lag node to the replica loop's pd level for about 18 us after power-up (2 to 5 mV above it at the end of that window, transients of otter_bias alone). The startup testbench then showed that vtaper itself had not started: the replica reset channel carries well under 1 nA, and taper_raw needs 0.7 to 1.3 ms to come within 5 mV (7 mV of 2.56 V at 30 us at tt). With vtaper near 0 V the taper simply switches the reset off, so the reads agree from row to row at tt without any feedback reset. The testbench now fails whenever vtaper lies more than 3 mV from a bias block on steady supplies at the second row.
+With lag_en held high while rst_n was low, C_z charged to the reset OTA's upper rail and the first rows after release read up to 252 mV off at ss_cold. lag_en is now low while rst_n is asserted, and otter_bias drives the lag node for about 18 us after power-up. The startup testbench then showed that vtaper itself had not started: the diode-connected replica reset channel carries well under 1 nA, and taper_raw needed 0.7 to 1.3 ms to come within 5 mV (7 mV of 2.56 V at 30 us at tt, transients of otter_bias alone). With vtaper near 0 V the taper simply switches the reset off, so the reads agreed from row to row at tt without any feedback reset. The testbench now fails whenever vtaper lies more than 3 mV from a bias block on steady supplies at the second row.
 
-1. Lag node refreshed whenever lag_en is low. This moved row_time at ff_hot to 2.79 mV (above) and left vtaper unchanged.
-2. Replica gates driven by a unity-gain follower of the replica's drain, so that only the drain's few fF are charged by the PTAT current, with a 12 nA kick into the drain through the power-up window. vtaper came within 0.3 mV of its settled value 30 us after power-up at tt, ss_cold and ff_hot (otter_bias alone). Any transistor on the replica's drain, even one held off, made gmin and source stepping fail in the testbenches' operating points, and reset_noise read a ratio of 0.93 from ngspice's transient fallback, so it was not kept.
-3. The same follower, kicked instead by pulling the gate of the last PTAT mirror step down through the window. The operating point converged, but the replica's drain fell 1.5 V when the kick ended (the switch edge reaches the vbn line shared with the follower's tail, and the follower's input capacitance couples its tail swing into the drain), and it needed tens of us to recover.
-
-startup_second_row stays open. A fast start of the taper replica, and a startup testbench whose rst_n is held past it, are still to come.
+1. Lag node refreshed from a buffered copy of the replica loop's pd level whenever lag_en is low. This moved row_time at ff_hot to 2.79 mV (above) and left vtaper unchanged.
+2. Replica gates driven by a unity-gain follower of the replica's drain, so that the PTAT current charges only the drain, with a 12 nA kick into the drain through the power-up window. vtaper came within 0.3 mV of its settled value 30 us after power-up at every corner (otter_bias alone). Any transistor on the replica's drain, even one held off, made gmin and source stepping fail in the testbenches' operating points, and reset_noise read a ratio of 0.93 from ngspice's transient fallback, so it was not kept.
+3. The same follower, boosted instead by pulling the last PTAT mirror step down through a switch from vbn. The operating point converged, but the replica's drain fell 1.5 V when the boost ended, because the switch edge reached the vbn line that also biases the follower and the follower's wide input pair coupled its tail swing into the drain. It needed tens of us to recover.
+4. The boost made by a 0.3 um by 150 um nMOS whose gate is the window signal itself, a follower with a 1 um input pair, and 50 fF on the replica's drain. vtaper lies within 0.05 mV (tt) and 0.39 mV (ss_cold) of its settled value at the second row, and the taper replica loop keeps 82.9 degrees of margin at tt. The second row then read 0.62 mV from the settled read at tt but 2.41 mV at ss_cold, because the lag node was precharged to loop_pd while the resets hold it 11 mV (tt) to 16 mV (ss_cold) higher, where rd sits after the switch-off edge.
+5. The lag precharge buffer given a deliberate offset of 11 to 18 mV (its output-side input device 6.5 um wide against 8 um). The second row now reads 1.12 mV (tt), 1.93 mV (ss_cold) and 0.10 mV (ff_hot) from the settled read, and startup_second_row is met at every corner, with little margin at ss_cold.
