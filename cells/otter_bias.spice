@@ -29,10 +29,11 @@ xstep1 step1 vbp_ptat vdda vdda sg13_hv_pmos w=8u l=20u ng=1
 xsink1 step1 step1 vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xstep2 step2 step1 vssa vssa sg13_hv_nmos w=4u l=20u ng=1
 xsource2 step2 step2 vdda vdda sg13_hv_pmos w=8u l=2u ng=1
+* l 25u puts g_end near 5 nS at tt, fast enough for the dwell of a 5 us row at ss_cold
 xstep3 raw step2 vdda vdda sg13_hv_pmos w=2u l=25u ng=1
 * start-up boost, about 0.5 uA through the step2 diode, so about 10 nA into raw
 xboost step2 boost vssa vssa sg13_hv_nmos w=0.3u l=150u ng=1
-* ten stacks of four pixel reset channels, diode connected
+* ten stacks of four pixel reset channels, gates from the follower of raw
 * the bottom channel of a stack sits at a few mV of vds like the pixel at the end of the taper,
 * which keeps drain-induced barrier lowering out of g_end
 xreplica1 raw gate stack1 vssa sg13_hv_nmos w=6u l=2.4u ng=10
