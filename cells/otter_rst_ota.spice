@@ -17,10 +17,10 @@ xinn out inn_up tail vdda sg13_hv_pmos w=20u l=1u ng=2
 xdiode mirror mirror vssa vssa sg13_hv_nmos w=2u l=4u ng=1
 xload out mirror vssa vssa sg13_hv_nmos w=2u l=4u ng=1
 
-* lag branch, gm r_z g_sf 3.3 to 3.7 above the lag zero, c_rd is the row's 0.5 pF of drains
+* lag branch, gm r_z g_sf 3.1 to 3.6 above the lag zero, c_rd is the row's 0.5 pF of drains
 * a longer r_z drops the mid-taper margin under 30 deg at ss_cold
-xrz lag hold vssa rppd w=0.5u l=600u b=0
-* c_z 8.4 pF (5600 um2), lag zero near 62 kHz
+xrz lag hold vssa rppd w=0.5u l=570u b=0
+* c_z 8.4 pF (5600 um2), lag zero near 65 kHz
 * large because pixel mismatch spreads the end-of-taper conductance from about 1.5 to 9 nS
 xcz hold vssa cap_cmim w=75u l=75u
 
