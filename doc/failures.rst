@@ -49,6 +49,7 @@ With the reset-noise row read as the charge through the reset channel, ten fixed
 2. Reset channel lengthened from 0.6 um to 2.4 um, with the replica stack alike, which halves its threshold mismatch. The conductance spread fell to 0.85 to 7.6 nS and every end margin reached 56.7 degrees, but the taper margins stayed between 25.3 and 29.0 degrees.
 3. R_z shortened from 720 um to 600 um of rppd (gm R_z G_sf from 4.5 to 3.7 at ss_cold). The taper margins rose to 30.4 degrees or more and the ratio to 0.60 or less, but the sample with the lowest conductance (0.85 nS) kept an end margin of only 51.4 degrees.
 4. Final taper conductance raised 1.64 times (the last PTAT step in otter_bias_gend from 41 um to 25 um long), and the reference follower in otter_bias resized to 4.8 um by 2.4 um so that pd settles at vpix_rst again. Every row was met on every sample at tt, ss_cold and ff_hot. The stretch ratio of 0.6 is missed by 0.001 at tt and 0.008 at ff_hot, on sample 5 each time.
+5. The start-up circuits added later to otter_bias moved the mismatch draws, and sample 3 at ss_cold then read a worst taper margin of 29.96 degrees. R_z was shortened to 570 um, which gives 31.6 degrees on that sample. With this, ratios over the ten samples reach 0.619 at tt, 0.612 at ss_cold and 0.625 at ff_hot, so the stretch goal is missed on the mismatch samples and met at the three nominal corners (0.578, 0.562, 0.589).
 
 The larger follower adds about 2 fF to pd at low frequency and about 5.7 fF above the column pole, and its gate noise raises the voltage ratio at pd (reported row reset_noise_ratio_voltage) to about 0.93. That noise only moves charge inside pd.
 
@@ -59,7 +60,7 @@ The dark low-range read of a 5 us row lay 2.23 mV from that of a 50 us row at ss
 
 1. With the larger pixel follower, the 2.4 um reset channel and R_z of 600 um (the loop of attempt 3 above), the shift grew to 2.83 mV, because the end-of-taper conductance fell to 2.4 nS and the loop grew slower.
 2. Final taper conductance raised 1.64 times, and the lag node refreshed from a buffered copy of the replica loop's pd level whenever lag_en was low. The shift was 1.16 mV at ss_cold, but 0.61 mV at tt and 2.79 mV at ff_hot. The refresh level lies 1 to 4 mV from the level that the last reset settled to (the buffer's own offset), and a 5 us row does not recover that difference.
-3. The lag node precharged only through a power-up window, so that C_z holds the settled level between resets again. The shift is 0.23 mV at tt, 1.82 mV at ss_cold and 1.96 mV at ff_hot (8.0 mV and 10.1 mV at the output in the high range). With reltol tightened from 1e-4 to 1e-5 in copies of the same decks, the shift reads 1.40 mV at ss_cold and 2.48 mV at ff_hot. The figure is therefore not converged in the solver's tolerance to better than about 0.5 mV, and at ff_hot the row is met only at the sign-off tolerance. These runs were made before the taper replica's follower was added, which leaves the operating point of the rows unchanged.
+3. The lag node precharged only through a power-up window, so that C_z holds the settled level between resets again. The shift is 0.23 mV at tt, 1.82 mV at ss_cold and 1.96 mV at ff_hot (8.0 mV and 10.1 mV at the output in the high range). With reltol tightened from 1e-4 to 1e-5 in copies of the same decks, the shift reads 1.40 mV at ss_cold and 2.48 mV at ff_hot. The figure is therefore not converged in the solver's tolerance to better than about 0.5 mV, and at ff_hot the row is met only at the sign-off tolerance. These runs were made before the taper replica's follower was added, which leaves the operating point of the rows unchanged. With R_z at 570 um (below), the shift reads 1.91 mV at ss_cold and 1.93 mV at ff_hot (7.9 mV and 10.3 mV at the output in the high range).
 
 Lag capacitor and taper bias after power-up
 -------------------------------------------
