@@ -193,6 +193,6 @@ The final taper bias is made by a replica of the pixel's reset channel that carr
 
 lag_en is low while rst_n is asserted, so the reset OTA's lag capacitor C_z is isolated from rd, which sits at the OTA's upper rail between resets. Through the same power-up window otter_bias drives the lag node to the replica loop's pd level plus 11 to 18 mV, which is where the resets leave it, and C_z then holds that level until the first reset. Between resets and while the sequencer is idle, C_z holds the level of the last reset.
 
-The first row after rst_n is a priming row and must be discarded. In the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then dark low-range 5 us rows), the first row reads 17 to 43 mV from the settled read and the second row lies within 1.93 mV of it at every corner. The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run.
+The first row after rst_n is a priming row and must be discarded. In the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then dark low-range 5 us rows), the first row reads 17 to 43 mV from the settled read and the second row lies within 2 mV of it at every corner (1.66 mV at ss_cold). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run.
 
 After a change of row_long, every pixel still holds a reset made at the old row length. The first read of every pixel of the sensor after such a change is therefore a priming read and must be discarded, not only the first row.

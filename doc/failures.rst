@@ -71,4 +71,4 @@ With lag_en held high while rst_n was low, C_z charged to the reset OTA's upper 
 2. Replica gates driven by a unity-gain follower of the replica's drain, so that the PTAT current charges only the drain, with a 12 nA kick into the drain through the power-up window. vtaper came within 0.3 mV of its settled value 30 us after power-up at every corner (otter_bias alone). Any transistor on the replica's drain, even one held off, made gmin and source stepping fail in the testbenches' operating points, and reset_noise read a ratio of 0.93 from ngspice's transient fallback, so it was not kept.
 3. The same follower, boosted instead by pulling the last PTAT mirror step down through a switch from vbn. The operating point converged, but the replica's drain fell 1.5 V when the boost ended, because the switch edge reached the vbn line that also biases the follower and the follower's wide input pair coupled its tail swing into the drain. It needed tens of us to recover.
 4. The boost made by a 0.3 um by 150 um nMOS whose gate is the window signal itself, a follower with a 1 um input pair, and 50 fF on the replica's drain. vtaper lies within 0.05 mV (tt) and 0.39 mV (ss_cold) of its settled value at the second row, and the taper replica loop keeps 82.9 degrees of margin at tt. The second row then read 0.62 mV from the settled read at tt but 2.41 mV at ss_cold, because the lag node was precharged to loop_pd while the resets hold it 11 mV (tt) to 16 mV (ss_cold) higher, where rd sits after the switch-off edge.
-5. The lag precharge buffer given a deliberate offset of 11 to 18 mV (its output-side input device 6.5 um wide against 8 um). The second row now reads 1.12 mV (tt), 1.93 mV (ss_cold) and 0.10 mV (ff_hot) from the settled read, and startup_second_row is met at every corner, with little margin at ss_cold.
+5. The lag precharge buffer given a deliberate offset of 11 to 18 mV (its output-side input device 6.5 um wide against 8 um). The second row now reads 1.12 mV (tt), 1.93 mV (ss_cold) and 0.10 mV (ff_hot) from the settled read, and 1.66 mV at ss_cold with R_z at 570 um, so startup_second_row is met at every corner, with little margin at ss_cold.
