@@ -17,26 +17,29 @@ xout_cap out vssa cap_cmim w=36u l=36u
 
 * copy of the pixel follower and select at the column current
 .subckt otter_bias_follower gate col vbn vdda vssa
-xfollow vdda gate source vssa sg13_hv_nmos w=1u l=0.6u ng=1
+xfollow vdda gate source vssa sg13_hv_nmos w=2u l=1.2u ng=1
 xselect source vdda col vssa sg13_hv_nmos w=2u l=0.6u ng=1
 xsink col vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
 .ends
 
 * replica reset channel on the node where pd settles
-.subckt otter_bias_gend node raw gate vbp_ptat vdda vssa
+.subckt otter_bias_gend node raw gate vbp_ptat boost vdda vssa
 * g_end kT/q per pixel channel, three steps down from the ptat reference
 xstep1 step1 vbp_ptat vdda vdda sg13_hv_pmos w=8u l=20u ng=1
 xsink1 step1 step1 vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xstep2 step2 step1 vssa vssa sg13_hv_nmos w=4u l=20u ng=1
 xsource2 step2 step2 vdda vdda sg13_hv_pmos w=8u l=2u ng=1
-xstep3 raw step2 vdda vdda sg13_hv_pmos w=2u l=41u ng=1
-* ten stacks of four pixel reset channels, diode connected
+* l 25u puts g_end near 5 nS at tt, fast enough for the dwell of a 5 us row at ss_cold
+xstep3 raw step2 vdda vdda sg13_hv_pmos w=2u l=25u ng=1
+* start-up boost, about 0.5 uA through the step2 diode, so about 10 nA into raw
+xboost step2 boost vssa vssa sg13_hv_nmos w=0.3u l=150u ng=1
+* ten stacks of four pixel reset channels, gates from the follower of raw
 * the bottom channel of a stack sits at a few mV of vds like the pixel at the end of the taper,
 * which keeps drain-induced barrier lowering out of g_end
-xreplica1 raw gate stack1 vssa sg13_hv_nmos w=6u l=0.6u ng=10
-xreplica2 stack1 gate stack2 vssa sg13_hv_nmos w=6u l=0.6u ng=10
-xreplica3 stack2 gate stack3 vssa sg13_hv_nmos w=6u l=0.6u ng=10
-xreplica4 stack3 gate node vssa sg13_hv_nmos w=6u l=0.6u ng=10
+xreplica1 raw gate stack1 vssa sg13_hv_nmos w=6u l=2.4u ng=10
+xreplica2 stack1 gate stack2 vssa sg13_hv_nmos w=6u l=2.4u ng=10
+xreplica3 stack2 gate stack3 vssa sg13_hv_nmos w=6u l=2.4u ng=10
+xreplica4 stack3 gate node vssa sg13_hv_nmos w=6u l=2.4u ng=10
 .ends
 
 * unity-gain buffer for vtaper, sinks up to its 12 uA tail
@@ -51,7 +54,29 @@ xload out mirror vdda vdda sg13_hv_pmos w=32u l=4u ng=4 ; matched to xdiode
 xout_cap out vssa cap_cmim w=26u l=26u
 .ends
 
-.subckt otter_bias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp vdda vssa
+* follower of the taper replica's drain, drives the replica gates
+* small input pair, because its gate capacitance couples the tail's swing into the drain
+.subckt otter_bias_taper_amp inp out vbn vdda vssa
+xtail tail vbn vssa vssa sg13_hv_nmos w=2u l=4u ng=1
+xinp mirror inp tail vssa sg13_hv_nmos w=1u l=1u ng=1
+xinn out out tail vssa sg13_hv_nmos w=1u l=1u ng=1
+xdiode mirror mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xload out mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+.ends
+
+* unity-gain follower for the lag precharge
+* nmos pair, because a 1.75 V input leaves the pmos pair of otter_bias_ota no headroom at ss_cold
+.subckt otter_bias_nbuffer inp out vbn vdda vssa
+* tail near 2 uA from vbn, slews c_z through the power-up window
+xtail tail vbn vssa vssa sg13_hv_nmos w=4u l=2u ng=1
+xinp mirror inp tail vssa sg13_hv_nmos w=8u l=2u ng=1
+* narrower, so out sits 11 to 18 mV above inp, near the level where rd is held after each reset
+xinn out out tail vssa sg13_hv_nmos w=6.5u l=2u ng=1
+xdiode mirror mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xload out mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+.ends
+
+.subckt otter_bias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda vssa
 * reference, 1 uA in
 xref ibias ibias vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 
@@ -76,7 +101,7 @@ xvbp_ptat vbp_ptat vbp_ptat vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 * reset reference, vpix_rst less the follower drop
 * this follower is scaled up in area at the pixel's vgs to keep its flicker noise off pd
 * the replica loop follower below stays an exact pixel copy
-xref_follow vdda vpix_rst ref_source vssa sg13_hv_nmos w=8.5u l=2.4u ng=1
+xref_follow vdda vpix_rst ref_source vssa sg13_hv_nmos w=4.8u l=2.4u ng=1
 xref_select ref_source vdda vref_rst vssa sg13_hv_nmos w=2u l=0.6u ng=1
 xref_sink vref_rst vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
 
@@ -84,7 +109,26 @@ xref_sink vref_rst vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
 xloop_ota vref_rst loop_col loop_pd vbp_ptat vdda vssa otter_bias_ota
 xloop_follower loop_pd loop_col vbn vdda vssa otter_bias_follower
 
+* power-up window, about 18 us: 250 nA from vbp charges 3 pF past the inverter threshold
+xpor_source por vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xpor_cap por vssa cap_cmim w=45u l=45u
+xpor_inv_n charge por vssa vssa sg13_hv_nmos w=1u l=2u ng=1
+xpor_inv_p charge por vdda vdda sg13_hv_pmos w=1u l=2u ng=1
+xpor_buf_n charge_b charge vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
+xpor_buf_p charge_b charge vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+
+* lag precharge, the reset ota's lag node set to the replica pd level through the power-up window
+* buffered because c_z would otherwise share charge with the replica loop and move vtaper
+xlag_buffer loop_pd lag_level vbn vdda vssa otter_bias_nbuffer
+xlag_charge_n lag_level charge lag vssa sg13_hv_nmos w=2u l=0.6u ng=1
+xlag_charge_p lag_level charge_b lag vdda sg13_hv_pmos w=2u l=0.5u ng=1
+
 * taper bias
-xgend loop_pd taper_raw taper_raw vbp_ptat vdda vssa otter_bias_gend
+* the replica gates are driven by a follower of the replica's drain, so that the PTAT current
+* charges the drain's 50 fF and not forty gates. A diode-connected replica took about 1 ms to start.
+* the drain capacitor keeps the loop stable at the boosted current of the power-up window
+xgend loop_pd taper_drain taper_raw vbp_ptat charge vdda vssa otter_bias_gend
+xtaper_amp taper_drain taper_raw vbn vdda vssa otter_bias_taper_amp
+xdrain_cap taper_drain vssa cap_cmim w=5.8u l=5.8u
 xbuffer taper_raw vtaper vtaper vbn vdda vssa otter_bias_buffer
 .ends
