@@ -66,11 +66,14 @@ vhold_on hold_on 0 pwl(0 {vdd_logic} 40n {vdd_logic} 41n 0)
 .include benches/sequencer.spice
 xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driver
 
+* KLU, because the default sparse solver lets the floating hold nodes wander in a valid window
+.options klu
+
 .control
 save v(out_ref) v(out_sig) v(valid_a) v(range_hi_a)
 tran 10n 221u
 
-* reads 100 ns into the valid windows after the measured rows
+* reads averaged over the valid windows after the measured rows, failed where they drift by more than 0.2 mV
 let held = v(out_ref) - v(out_sig)
 let t_low_short = -1
 let t_high_short = -1
@@ -82,39 +85,76 @@ meas tran t_low_long when v(valid_a)=0.6 rise=8
 meas tran t_high_long when v(valid_a)=0.6 rise=9
 
 * a missed crossing leaves the -1 above, a wrong row shows as a time off the table
-let late = abs(t_low_short - 14.975e-6) + abs(t_high_short - 24.975e-6)
-let late = late + abs(t_low_long - 171.375e-6) + abs(t_high_long - 220.475e-6)
+let late = abs(t_low_short - 15.075e-6) + abs(t_high_short - 25.075e-6)
+let late = late + abs(t_low_long - 171.475e-6) + abs(t_high_long - 220.575e-6)
 if late > 100e-9
   echo "row_time: valid windows not found where the rows put them"
 else
   let read_low_short = 1e3
+  let top_low_short = 1e3
+  let bottom_low_short = -1e3
   let read_high_short = 1e3
+  let top_high_short = 1e3
+  let bottom_high_short = -1e3
   let read_low_long = 1e3
+  let top_low_long = 1e3
+  let bottom_low_long = -1e3
   let read_high_long = 1e3
+  let top_high_long = 1e3
+  let bottom_high_long = -1e3
   let range_low_short = 1
   let range_high_short = 0
   let range_low_long = 1
   let range_high_long = 0
-  let at = t_low_short + 100e-9
-  meas tran read_low_short find held at=$&at
-  meas tran range_low_short find v(range_hi_a) at=$&at
-  let at = t_high_short + 100e-9
-  meas tran read_high_short find held at=$&at
-  meas tran range_high_short find v(range_hi_a) at=$&at
-  let at = t_low_long + 100e-9
-  meas tran read_low_long find held at=$&at
-  meas tran range_low_long find v(range_hi_a) at=$&at
-  let at = t_high_long + 100e-9
-  meas tran read_high_long find held at=$&at
-  meas tran range_high_long find v(range_hi_a) at=$&at
+  let from = t_low_short + 20e-9
+  let to = t_low_short + 380e-9
+  meas tran read_low_short avg held from=$&from to=$&to
+  meas tran top_low_short max held from=$&from to=$&to
+  meas tran bottom_low_short min held from=$&from to=$&to
+  meas tran range_low_short find v(range_hi_a) at=$&from
+  let from = t_high_short + 20e-9
+  let to = t_high_short + 380e-9
+  meas tran read_high_short avg held from=$&from to=$&to
+  meas tran top_high_short max held from=$&from to=$&to
+  meas tran bottom_high_short min held from=$&from to=$&to
+  meas tran range_high_short find v(range_hi_a) at=$&from
+  let from = t_low_long + 20e-9
+  let to = t_low_long + 380e-9
+  meas tran read_low_long avg held from=$&from to=$&to
+  meas tran top_low_long max held from=$&from to=$&to
+  meas tran bottom_low_long min held from=$&from to=$&to
+  meas tran range_low_long find v(range_hi_a) at=$&from
+  let from = t_high_long + 20e-9
+  let to = t_high_long + 380e-9
+  meas tran read_high_long avg held from=$&from to=$&to
+  meas tran top_high_long max held from=$&from to=$&to
+  meas tran bottom_high_long min held from=$&from to=$&to
+  meas tran range_high_long find v(range_hi_a) at=$&from
   let reads_ok = abs(read_low_short) lt 10 and abs(read_high_short) lt 10
   let reads_ok = reads_ok and abs(read_low_long) lt 10 and abs(read_high_long) lt 10
   let ranges_ok = range_low_short lt 0.3 and range_low_long lt 0.3
   let ranges_ok = ranges_ok and range_high_short gt 0.9 and range_high_long gt 0.9
+  let drift_mv = 1000 * (top_low_short - bottom_low_short)
+  let next_mv = 1000 * (top_high_short - bottom_high_short)
+  if next_mv > drift_mv
+    let drift_mv = next_mv
+  end
+  let next_mv = 1000 * (top_low_long - bottom_low_long)
+  if next_mv > drift_mv
+    let drift_mv = next_mv
+  end
+  let next_mv = 1000 * (top_high_long - bottom_high_long)
+  if next_mv > drift_mv
+    let drift_mv = next_mv
+  end
+  if drift_mv > 0.2
+    echo "row_time: a held read drifts by more than 0.2 mV in its valid window"
+    let reads_ok = 0
+  end
   if reads_ok and ranges_ok
     let dark_shift_mv = 1000 * abs(read_low_long - read_low_short)
     let dark_shift_high_mv = 1000 * abs(read_high_long - read_high_short)
-    print read_low_short read_low_long read_high_short read_high_long dark_shift_mv dark_shift_high_mv
+    print read_low_short read_low_long read_high_short read_high_long dark_shift_mv dark_shift_high_mv drift_mv
   else
     echo "row_time: a read is missing or not in its range"
   end

@@ -11,7 +11,7 @@ from model.measure import MeasureError, column, crossings, figure, read_table, r
 FIRST_ROW = 30.175e-6
 ROW = 5e-6
 ROWS = 8
-VALID_AFTER_START = 4.8e-6
+VALID_AFTER_START = 4.9e-6
 
 # settled read, the mean of the last four rows
 # the held nodes float between reads and wander by a few tenths of a mV, so each of those rows

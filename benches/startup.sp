@@ -73,6 +73,9 @@ vhold_on hold_on 0 0
 .include benches/sequencer.spice
 xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driver
 
+* KLU, because the default sparse solver lets the floating hold nodes wander in a valid window
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
