@@ -10,12 +10,10 @@ from model.measure import MeasureError, column, crossings, figure, read_table, r
 # first row start and row length, as in startup.sp
 FIRST_ROW = 30.175e-6
 ROW = 5e-6
-ROWS = 8
+ROWS = 12
 VALID_AFTER_START = 4.9e-6
 
-# settled read, the mean of the last four rows
-# the held nodes float between reads and wander by a few tenths of a mV, so each of those rows
-# must lie within SETTLED_MV of the mean
+# settled read, the mean of the last four rows, each within SETTLED_MV of it
 SETTLED_ROWS = 4
 SETTLED_MV = 0.5
 

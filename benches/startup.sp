@@ -50,7 +50,11 @@ vset_n set_n 0 pwl(0 0 {ramp} {vdd} {t0+200n} {vdd} {t0+220n} 0
 + {t0+4*short-175n} 0 {t0+4*short-155n} {vdd} {t0+4*short+200n} {vdd} {t0+4*short+220n} 0
 + {t0+5*short-175n} 0 {t0+5*short-155n} {vdd} {t0+5*short+200n} {vdd} {t0+5*short+220n} 0
 + {t0+6*short-175n} 0 {t0+6*short-155n} {vdd} {t0+6*short+200n} {vdd} {t0+6*short+220n} 0
-+ {t0+7*short-175n} 0 {t0+7*short-155n} {vdd} {t0+7*short+200n} {vdd} {t0+7*short+220n} 0)
++ {t0+7*short-175n} 0 {t0+7*short-155n} {vdd} {t0+7*short+200n} {vdd} {t0+7*short+220n} 0
++ {t0+8*short-175n} 0 {t0+8*short-155n} {vdd} {t0+8*short+200n} {vdd} {t0+8*short+220n} 0
++ {t0+9*short-175n} 0 {t0+9*short-155n} {vdd} {t0+9*short+200n} {vdd} {t0+9*short+220n} 0
++ {t0+10*short-175n} 0 {t0+10*short-155n} {vdd} {t0+10*short+200n} {vdd} {t0+10*short+220n} 0
++ {t0+11*short-175n} 0 {t0+11*short-155n} {vdd} {t0+11*short+200n} {vdd} {t0+11*short+220n} 0)
 vset_p set_p 0 pwl(0 0 {t0+200n} 0 {t0+220n} {vdd}
 + {t0+short-175n} {vdd} {t0+short-155n} 0 {t0+short+200n} 0 {t0+short+220n} {vdd}
 + {t0+2*short-175n} {vdd} {t0+2*short-155n} 0 {t0+2*short+200n} 0 {t0+2*short+220n} {vdd}
@@ -58,7 +62,11 @@ vset_p set_p 0 pwl(0 0 {t0+200n} 0 {t0+220n} {vdd}
 + {t0+4*short-175n} {vdd} {t0+4*short-155n} 0 {t0+4*short+200n} 0 {t0+4*short+220n} {vdd}
 + {t0+5*short-175n} {vdd} {t0+5*short-155n} 0 {t0+5*short+200n} 0 {t0+5*short+220n} {vdd}
 + {t0+6*short-175n} {vdd} {t0+6*short-155n} 0 {t0+6*short+200n} 0 {t0+6*short+220n} {vdd}
-+ {t0+7*short-175n} {vdd} {t0+7*short-155n} 0 {t0+7*short+200n} 0 {t0+7*short+220n} {vdd})
++ {t0+7*short-175n} {vdd} {t0+7*short-155n} 0 {t0+7*short+200n} 0 {t0+7*short+220n} {vdd}
++ {t0+8*short-175n} {vdd} {t0+8*short-155n} 0 {t0+8*short+200n} 0 {t0+8*short+220n} {vdd}
++ {t0+9*short-175n} {vdd} {t0+9*short-155n} 0 {t0+9*short+200n} 0 {t0+9*short+220n} {vdd}
++ {t0+10*short-175n} {vdd} {t0+10*short-155n} 0 {t0+10*short+200n} 0 {t0+10*short+220n} {vdd}
++ {t0+11*short-175n} {vdd} {t0+11*short-155n} 0 {t0+11*short+200n} 0 {t0+11*short+220n} {vdd})
 
 * sequencer inputs, changed half a cycle away from the clock edges
 vclk clk_a 0 sin({0.5*vdd_logic} {0.5*vdd_logic} 20e6 12.5n 0 -90)
@@ -80,7 +88,7 @@ xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driv
 set wr_singlescale
 set wr_vecnames
 save v(out_ref) v(out_sig) v(valid_a) v(xcol.lag) v(xcol.xbias.lag_level) v(vtaper) v(vtaper_ref)
-tran 10n 70.5u
+tran 10n 90.5u
 let held = v(out_ref) - v(out_sig)
 let valid = v(valid_a)
 let lag = v(xcol.lag)

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 CONFIG = "crossings/crossings.toml"
 REPORT = "doc/crossings.rst"
@@ -30,12 +31,25 @@ CROSSINGS = [
 ROW = re.compile(r"^row (\S+), (.+?): (.*)$")
 
 
+def stretch_rows():
+    names = set()
+    for path in ("signoff/otter_column.limits.toml", "signoff/otter_column.toml"):
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                if row.get("stretch"):
+                    names.add(row["name"])
+    return names
+
+
 def run(name, corner, supply, cores):
     command = ["signoff", "sim", CONFIG, *[bench for _, bench in BENCHES], "--corner", corner,
                "--samples", "0", "-j", str(cores), "--out", f"build/crossings/{name}"]
     if supply:
         command += ["--at", f"vdd={supply}"]
     result = subprocess.run(command, capture_output=True, text=True)
+    os.makedirs("build/crossings", exist_ok=True)
+    with open(f"build/crossings/{name}.log", "w") as log:
+        log.write(result.stdout + result.stderr)
     lines = (result.stdout + result.stderr).splitlines()
     figures = {}
     rows = []
@@ -54,9 +68,10 @@ def main():
     cores = int(os.environ.get("CROSSING_CORES", "2"))
     sections = []
     failures = 0
+    stretch = stretch_rows()
     for name, corner, supply, crossing in CROSSINGS:
         code, figures, rows, lines = run(name, corner, supply, cores)
-        missed = [row for row in rows if "missed" in row[1] and "stretch" not in row[1]]
+        missed = [row for row in rows if row[1].startswith("missed") and row[0] not in stretch]
         failures += len(missed) + (code != 0) + sum(bench not in figures for _, bench in BENCHES)
         sections.append((name, crossing, code, figures, rows, missed, lines))
         print(f"{name}: exit {code}, {len(missed)} rows missed", flush=True)
@@ -81,7 +96,9 @@ def main():
                 out.write("\n")
             else:
                 out.write("No row was missed.\n\n")
-            errors = [line for line in lines if "error" in line.lower() or "failed" in line.lower()]
+            figure_lines = tuple(bench + " " for _, bench in BENCHES) + ("row ",)
+            errors = [line for line in lines if not line.startswith(figure_lines)
+                      and ("error" in line.lower() or "failed" in line.lower())]
             if errors:
                 out.write("Errors printed:\n\n")
                 for line in errors[:10]:
