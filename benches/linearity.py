@@ -37,9 +37,9 @@ def main():
         raise MeasureError("linearity.dat: a read is not in the low range")
     output = np.array([held_read(time, held, start, stop) for start, stop in windows])
 
-    # pixel swing of the brightest exposure, from after the previous read to the row start
+    # pixel swing of the brightest exposure, from just before its light pulse to the row start
     pd = column(table, "pd")
-    swing = sample_at(time, pd, reads[-2] + 10e-9)[0] - sample_at(time, pd, rows[-1])[0]
+    swing = sample_at(time, pd, rows[-1] - 160e-9)[0] - sample_at(time, pd, rows[-1])[0]
 
     # referred to pd, the 0.5 V swing spans the output's own swing, follower gain included
     figure("inl_pct", best_fit_inl_pct(EXPOSURES, output, abs(output[-1] - output[0])))

@@ -5,7 +5,7 @@ OTTER-Column linearity, low range over 11 exposures
 
 * rows start on the clock edges at t0 + n * 50 ns
 .param t0=175n row=5u
-.param i_full=57n
+.param i_full=77n
 
 * supplies, the column's own and the bench's
 vdda vdda 0 {vdd}

@@ -15,27 +15,38 @@ POINTS = [("tt", None), ("ss_cold", "3.6")]
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 
 
-def run(corner, supply, reltol):
+def start(corner, supply, reltol):
     name = f"{corner}_{supply or 'nominal'}_{reltol}"
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "-j", "3",
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "-j", "2",
                "-D", f"reltol={reltol}", "--out", f"build/convergence/{name}"]
     if supply:
         command += ["--at", f"vdd={supply}"]
-    result = subprocess.run(command, capture_output=True, text=True)
+    return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def collect(process, supply):
+    output = process.communicate()[0]
     figures = {}
-    for line in result.stdout.splitlines():
+
+    # only the runs at the point asked for, not those of rows with a supply of their own
+    for line in output.splitlines():
         for bench in BENCHES:
             if line.startswith(bench + " ") and ":" in line:
+                label = line.split(":", 1)[0]
+                if ("vdd=" in label) != bool(supply):
+                    continue
                 figures[bench] = dict((key, float(value)) for key, value in FIGURE.findall(line.split(":", 1)[1]))
-    return result.returncode, figures
+    return process.returncode, figures
 
 
 def main():
+    # every point and tolerance at once, two cores each
+    processes = {(corner, supply, reltol): start(corner, supply, reltol)
+                 for corner, supply in POINTS for reltol in TOLERANCES}
     results = {}
-    for corner, supply in POINTS:
-        for reltol in TOLERANCES:
-            results[corner, supply, reltol] = run(corner, supply, reltol)
-            print(corner, supply, reltol, results[corner, supply, reltol][0], flush=True)
+    for key, process in processes.items():
+        results[key] = collect(process, key[1])
+        print(*key, results[key][0], flush=True)
 
     with open(REPORT, "w") as out:
         out.write("Solver convergence of the transient figures\n"

@@ -16,11 +16,6 @@ signoff sim exit status 0.
 
 No row was missed.
 
-Errors printed:
-
-* ``reset_noise ss_cold vdd=3.6: ratio=0.57418, hard_uv=425.92, feedback_uv=244.56, hard_ktc_error_pct=2.4824, ratio_10ghz=0.5381, ratio_1thz=0.5743, ratio_1phz=0.57418, ratio_voltage=0.93017, node_cap_ff=18.638, node_cap_hard_ff=18.636, pd_v=1.7386``
-* ``reset_loop ss_cold vdd=3.6: pm_deg=75.423, pm_taper_deg=33.344, dc_gain_db=52.663, gm_rz_gsf=3.6657, g_end_ns=4.9437, pixel_pole_khz=55.867, pixel_cap_ff=14.084, replica_pm_deg=87.805, taper_replica_pm_deg=83.599, vtaper_buffer_pm_deg=71.348, vtaper_v=2.6745, replica_error_mv=-0.02189, pd_v=1.7386``
-
 ff_hot_3v0: ff transistors, bcs passives, 85 C, 3.0 V
 -----------------------------------------------------
 
@@ -32,14 +27,7 @@ signoff sim exit status 0.
 * ds_amp_loop (otter_dsamp): pm_high_deg=83.742, crossover_high_mhz=1.351, pm_low_deg=75.889, crossover_low_mhz=3.1077, pm_deg=75.889
 * gain (otter_hold, otter_lvlshift): signal_level=0.24723..0.67073, reset_level=0.6956..0.69572, difference=0.049804..0.89207, high=3.987, low=0.99917, offset_mv=-2.7795
 
-Rows missed:
-
-* reset_noise_ratio_stretch: 0.601621 (at most 0.6) at ff_hot vdd=3.0
-
-Errors printed:
-
-* ``reset_noise ff_hot vdd=3.0: ratio=0.60162, hard_uv=530.48, feedback_uv=319.15, hard_ktc_error_pct=2.3351, ratio_10ghz=0.55763, ratio_1thz=0.60228, ratio_1phz=0.60162, ratio_voltage=0.94722, node_cap_ff=18.401, node_cap_hard_ff=18.402, pd_v=1.7617``
-* ``reset_loop ff_hot vdd=3.0: pm_deg=72.821, pm_taper_deg=39.358, dc_gain_db=50.787, gm_rz_gsf=3.0266, g_end_ns=5.3691, pixel_pole_khz=62.007, pixel_cap_ff=13.781, replica_pm_deg=87.326, taper_replica_pm_deg=81.94, vtaper_buffer_pm_deg=70.43, vtaper_v=2.441, replica_error_mv=-0.037475, pd_v=1.7617``
+No row was missed.
 
 tt_3v0: tt, 27 C, 3.0 V
 -----------------------
@@ -54,11 +42,6 @@ signoff sim exit status 0.
 
 No row was missed.
 
-Errors printed:
-
-* ``reset_noise tt vdd=3.0: ratio=0.58937, hard_uv=483.36, feedback_uv=284.87, hard_ktc_error_pct=2.0808, ratio_10ghz=0.54321, ratio_1thz=0.58946, ratio_1phz=0.58937, ratio_voltage=0.93329, node_cap_ff=18.484, node_cap_hard_ff=18.483, pd_v=1.7529``
-* ``reset_loop tt vdd=3.0: pm_deg=74.309, pm_taper_deg=37.223, dc_gain_db=52.227, gm_rz_gsf=3.2451, g_end_ns=4.7896, pixel_pole_khz=54.647, pixel_cap_ff=13.949, replica_pm_deg=87.662, taper_replica_pm_deg=82.876, vtaper_buffer_pm_deg=70.915, vtaper_v=2.5569, replica_error_mv=-0.030468, pd_v=1.7529``
-
 tt_3v6: tt, 27 C, 3.6 V
 -----------------------
 
@@ -71,11 +54,6 @@ signoff sim exit status 0.
 * gain (otter_hold, otter_lvlshift): signal_level=0.24669..0.6701, reset_level=0.69498..0.6951, difference=0.049774..0.89154, high=3.9811, low=0.9986, offset_mv=-1.7831
 
 No row was missed.
-
-Errors printed:
-
-* ``reset_noise tt vdd=3.6: ratio=0.58953, hard_uv=485.45, feedback_uv=286.19, hard_ktc_error_pct=2.5891, ratio_10ghz=0.55369, ratio_1thz=0.59011, ratio_1phz=0.58953, ratio_voltage=0.94317, node_cap_ff=18.508, node_cap_hard_ff=18.507, pd_v=1.7503``
-* ``reset_loop tt vdd=3.6: pm_deg=74.912, pm_taper_deg=36.926, dc_gain_db=51.825, gm_rz_gsf=3.3493, g_end_ns=5.536, pixel_pole_khz=63.329, pixel_cap_ff=13.913, replica_pm_deg=87.623, taper_replica_pm_deg=82.837, vtaper_buffer_pm_deg=70.667, vtaper_v=2.5582, replica_error_mv=-0.030334, pd_v=1.7503``
 
 ss_bcs: ss transistors, bcs passives, -40 C, 3.0 V
 --------------------------------------------------
@@ -90,13 +68,6 @@ signoff sim exit status 0.
 
 No row was missed.
 
-Errors printed:
-
-* ``reset_noise ss_bcs: ratio=0.58331, hard_uv=427.26, feedback_uv=249.23, hard_ktc_error_pct=1.6917, ratio_10ghz=0.53547, ratio_1thz=0.5833, ratio_1phz=0.58331, ratio_voltage=0.92813, node_cap_ff=18.238, node_cap_hard_ff=18.235, pd_v=1.7414``
-* ``reset_loop ss_bcs: pm_deg=71.05, pm_taper_deg=37.269, dc_gain_db=53.399, gm_rz_gsf=3.3142, g_end_ns=4.6482, pixel_pole_khz=53.878, pixel_cap_ff=13.731, replica_pm_deg=87.17, taper_replica_pm_deg=82.342, vtaper_buffer_pm_deg=70.064, vtaper_v=2.6763, replica_error_mv=-0.022247, pd_v=1.7414``
-* ``reset_loop ss_bcs vdd=3.0: pm_deg=71.05, pm_taper_deg=37.269, dc_gain_db=53.399, gm_rz_gsf=3.3142, g_end_ns=4.6482, pixel_pole_khz=53.878, pixel_cap_ff=13.731, replica_pm_deg=87.17, taper_replica_pm_deg=82.342, vtaper_buffer_pm_deg=70.064, vtaper_v=2.6763, replica_error_mv=-0.022247, pd_v=1.7414``
-* ``reset_noise ss_bcs vdd=3.0: ratio=0.58331, hard_uv=427.26, feedback_uv=249.23, hard_ktc_error_pct=1.6917, ratio_10ghz=0.53547, ratio_1thz=0.5833, ratio_1phz=0.58331, ratio_voltage=0.92813, node_cap_ff=18.238, node_cap_hard_ff=18.235, pd_v=1.7414``
-
 ff_wcs: ff transistors, wcs passives, 85 C, 3.6 V
 -------------------------------------------------
 
@@ -109,11 +80,4 @@ signoff sim exit status 0.
 * gain (otter_hold, otter_lvlshift): signal_level=0.24633..0.66986, reset_level=0.69473..0.69485, difference=0.049836..0.893, high=3.992, low=0.99885, offset_mv=-3.0435
 
 No row was missed.
-
-Errors printed:
-
-* ``reset_noise ff_wcs: ratio=0.59067, hard_uv=526.19, feedback_uv=310.81, hard_ktc_error_pct=2.6882, ratio_10ghz=0.55329, ratio_1thz=0.59112, ratio_1phz=0.59067, ratio_voltage=0.94456, node_cap_ff=18.832, node_cap_hard_ff=18.832, pd_v=1.759``
-* ``reset_loop ff_wcs: pm_deg=76.218, pm_taper_deg=34.966, dc_gain_db=50.909, gm_rz_gsf=3.3616, g_end_ns=5.2706, pixel_pole_khz=59.425, pixel_cap_ff=14.116, replica_pm_deg=87.923, taper_replica_pm_deg=83.277, vtaper_buffer_pm_deg=71.584, vtaper_v=2.4371, replica_error_mv=-0.03688, pd_v=1.759``
-* ``reset_loop ff_wcs vdd=3.0: pm_deg=76.226, pm_taper_deg=36.031, dc_gain_db=50.706, gm_rz_gsf=3.2499, g_end_ns=4.6769, pixel_pole_khz=52.563, pixel_cap_ff=14.161, replica_pm_deg=87.972, taper_replica_pm_deg=83.311, vtaper_buffer_pm_deg=71.785, vtaper_v=2.4358, replica_error_mv=-0.037044, pd_v=1.7616``
-* ``reset_noise ff_wcs vdd=3.0: ratio=0.59091, hard_uv=524.96, feedback_uv=310.21, hard_ktc_error_pct=2.3488, ratio_10ghz=0.54521, ratio_1thz=0.59097, ratio_1phz=0.59091, ratio_voltage=0.93624, node_cap_ff=18.795, node_cap_hard_ff=18.796, pd_v=1.7616``
 

@@ -177,7 +177,7 @@ The row driver decodes row_rst and row_taper as follows: row_rst alone drives rs
 Reset loop
 ----------
 
-During the reset the loop runs from pd through the pixel follower to col, through the reset OTA to rd and back through the reset transistor to pd, so that col settles at vref_rst and pd at vpix_rst. The row driver then tapers rst to vtaper, where the reset channel's conductance is 2.3 to 3.5 nS over the three corners (reset_loop bench, schematic), and the loop removes most of the channel's noise before the switch opens. The OTA's load at rd is a lag network (R_z of 366 kOhm in series with C_z of 8.4 pF), which keeps the dc gain at rd above 51 dB while the loop gain where the pixel pole meets the OTA pole stays between 3.9 and 4.6 (reset_loop bench, schematic, every corner and ff_hot at 3.0 V). A switch in the lag branch, closed by lag_en, holds C_z at the settled reset level between resets.
+During the reset the loop runs from pd through the pixel follower to col, through the reset OTA to rd and back through the reset transistor to pd, so that col settles at vref_rst and pd at vpix_rst. The row driver then tapers rst to vtaper, where the reset channel's conductance is 4.0 to 6.1 nS over the three corners (reset_loop bench, schematic), and the loop removes most of the channel's noise before the switch opens. The OTA's load at rd is a lag network (R_z, 570 um by 0.5 um of rppd, in series with C_z of 8.4 pF), which keeps the dc gain at rd above 50.9 dB while the loop gain where the pixel pole meets the OTA pole stays between 3.1 and 3.6 (reset_loop bench, schematic, every corner). A switch in the lag branch, closed by lag_en, holds C_z at the settled reset level between resets.
 
 .. figure:: reset_loop_taper.png
 
@@ -199,6 +199,6 @@ The final taper bias is made by a replica of the pixel's reset channel that carr
 
 lag_en is low while rst_n is asserted, so the reset OTA's lag capacitor C_z is isolated from rd, which sits at the OTA's upper rail between resets. Through the same power-up window otter_bias drives the lag node to the replica loop's pd level plus 11 to 18 mV, which is where the resets leave it, and C_z then holds that level until the first reset. Between resets and while the sequencer is idle, C_z holds the level of the last reset.
 
-The first row after rst_n is a priming row and must be discarded. In the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then dark low-range 5 us rows), the first row reads 17 to 43 mV from the settled read and the second row lies within 2 mV of it at every corner (1.66 mV at ss_cold). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run.
+The first five rows after rst_n are priming rows and must be discarded. In the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver), the lag node reaches the first reset 26 mV (tt), 63 mV (ss_cold) and 8 mV (ff_hot) below the level that the resets settle to, and the reads come within 2 mV of the settled read (the mean of rows 9 to 12) from row 4 at tt, row 6 at ss_cold and row 2 at ff_hot. The second row lies 8.2, 21.4 and 1.9 mV from it, so the specified 2 mV at the second row is not met (listed in signoff/pending). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run.
 
 After a change of row_long, every pixel still holds a reset made at the old row length. The first read of every pixel of the sensor after such a change is therefore a priming read and must be discarded, not only the first row.

@@ -132,7 +132,7 @@ Second reading
 Review of the first circuit
 ---------------------------
 
-The first whole circuit was read as netlists and waveforms and rerun with ``signoff sim`` and scratch decks. Each finding below has its repair in the present circuit. The figures in the last column are schematic simulations unless they say extracted, and they come from the runs named in the README's results table.
+The first whole circuit was read as netlists and waveforms and rerun with ``signoff sim`` and scratch decks. Each finding below has a repair in the present circuit, and three of them (D3, D5, D8) are still open. Figures are schematic simulations with the drawn amplifier extracted, from the sign-off run named in the README's results table unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -146,28 +146,28 @@ The first whole circuit was read as netlists and waveforms and rerun with ``sign
    * - D1
      - The voltage noise at pd did not converge in its upper limit (ratio 0.62 to 10 GHz, 0.70 to 1 THz, 0.75 to 1 PHz at tt), because the follower's and select's gate resistance and induced gate noise keep rising on a node of a few fF. That noise only moves charge inside pd.
      - serious
-     - The reset-noise figure is the charge that passes the reset channel (probe current over 2 pi f, integrated) over the node capacitance from an ac reading at the same bias. The probe lives in a copy of the pixel made by the bench. The hard-reset value must land within 5% of kT/C_node, and the voltage ratio stays printed as a reported row.
+     - The reset-noise figure is the charge that passes the reset channel (probe current over 2 pi f, integrated) over the node capacitance from an ac reading at the same bias. The probe lives in a copy of the pixel made by the bench. The hard-reset value must land within 5% of kT/C_node (it lands 1.8 to 2.7% above), the ratio moves by under 1.5% between 1 THz and 1 PHz, and the voltage ratio (0.92 to 0.96) stays printed as a reported row. The ratio is 0.572 to 0.601 over the corners.
      - reset_noise at every corner and on ten samples (hard_ktc_error_pct, ratio to 10 GHz, 1 THz and 1 PHz), test of the method on an RC reset path with a capacitively coupled source
    * - D2
      - Mismatch between the pixel follower and its replica spread the end-of-taper conductance from 1 to 17 nS, so the ratio reached 0.835 (voltage) on one sample at tt and the end margin 49.5 deg on one at ss_cold.
      - serious
-     - Larger pixel follower, longer reset channel (both halve the offset that spreads the conductance), shorter R_z and a higher final taper conductance.
+     - Larger pixel follower, longer reset channel (both halve the offset that spreads the conductance), shorter R_z and a higher final taper conductance. Over the thirty samples the ratio reaches 0.636, the end margin falls to 72.0 deg and the taper margin to 30.9 deg.
      - locked rows reset_noise_ratio_mismatch, reset_loop_pm_mismatch and reset_loop_pm_taper_mismatch, ten samples at tt, ss_cold and ff_hot
    * - D3
      - The reset did not settle in a 5 us row at ss_cold (dark shift 2.23 mV against 2 mV).
      - serious
-     - DRAFT
-     - row_time at every corner, both ranges
+     - A faster end of the taper (final taper conductance raised 1.64 times, R_z shortened to 570 um) brought the shift to 1.91 mV at ss_cold on the sparse solver. On KLU, which holds the floating nodes (D6), the shift reads 2.18 mV at tt, 3.31 mV at ss_cold and 1.14 mV at ff_hot, so the row stays open in signoff/pending.
+     - row_time at every corner, both ranges, and at ss, -40 C and 3.6 V
    * - D4
      - Bias noise of the vbn chain through the column source was 143 uV of the 204 uV readout noise at tt.
      - minor
-     - otter_colsrc feeds the sink's gate through a 1 MOhm rppd and 5.8 pF cap_cmim low-pass.
+     - otter_colsrc feeds the sink's gate through a 1 MOhm rppd and 5.8 pF cap_cmim low-pass. The readout noise is 128 to 178 uV with the extracted amplifier, inside the 200 uV stretch at every corner.
      - readout_noise at every corner, with the extracted amplifier
    * - D5
      - After rst_n the lag capacitor C_z charged to the OTA's upper rail, and the first dark reads at ss_cold were up to 252 mV off.
      - serious
-     - C_z is precharged from a buffered replica level in otter_bias through a power-up window, and lag_en stays low in reset.
-     - startup bench, project row startup_second_row at every corner
+     - lag_en stays low while rst_n is asserted, otter_bias precharges the lag node from a buffered replica level through a power-up window, and the final taper bias gets a start-up boost (it took 0.7 to 1.3 ms before). On KLU the lag node still reaches the first reset 8 to 63 mV below its settled level, the second row reads up to 21.4 mV off (ss_cold), and reads come within 2 mV from row 6 at the latest. The datasheet asks for five priming rows, and the row stays open.
+     - startup bench (twelve rows from power-up), project row startup_second_row at every corner
    * - D6
      - At ss, -40 C and 3.6 V a floating hold node wandered by up to 30 mV inside a valid window, so linearity read 1.18% INL.
      - serious (verification)
@@ -176,15 +176,15 @@ The first whole circuit was read as netlists and waveforms and rerun with ``sign
    * - D7
      - hold_ref opened 50 ns after az against a 95 ns closed-loop time constant, so only about 41% of the az step reached out_ref.
      - minor
-     - az opens at cycle 4 and hold_ref at cycle 13, more than four time constants apart at every corner. The uncancelled az share is counted in readout_noise.
+     - az opens at cycle 4 and hold_ref at cycle 13, more than four time constants apart at every corner. The uncancelled az share (2.2 to 4.0 uV at pd) is counted in readout_noise.
      - readout_noise (az share), gain and frame at every corner
    * - D8
      - The lag hold carries the previous pixel's reset level into the next row, which single-pixel benches cannot see.
      - minor
-     - A two-pixel bench alternates rows with one follower offset by 20 mV.
+     - A two-pixel bench alternates rows with one follower offset by 20 mV. It reads 4.05, 5.38 and 2.75 mV at tt, ss_cold and ff_hot, so the row is open and the repair belongs to the lag hold.
      - project row two_pixel_dark_shift at every corner
    * - D9
      - The vtaper buffer sank 5.6 of its 6 uA tail at the start of the fast taper at ff_hot.
      - minor
-     - Tail raised to 12 uA with the pMOS mirror doubled. The frame bench prints vtaper's error at the end of the taper.
+     - Tail raised to 12 uA with the pMOS mirror doubled. The frame bench prints vtaper's error against taper_raw at the end of the taper (-4.6 to 2.0 mV), and the buffer keeps 70.2 deg or more.
      - frame (vtaper_error_mv) at every corner, project row vtaper_buffer_pm

@@ -118,3 +118,17 @@ With lag_en held high while rst_n was low, C_z charged to the reset OTA's upper 
 3. The same follower, boosted instead by pulling the last PTAT mirror step down through a switch from vbn. The operating point converged, but the replica's drain fell 1.5 V when the boost ended, because the switch edge reached the vbn line that also biases the follower and the follower's wide input pair coupled its tail swing into the drain. It needed tens of us to recover.
 4. The boost made by a 0.3 um by 150 um nMOS whose gate is the window signal itself, a follower with a 1 um input pair, and 50 fF on the replica's drain. vtaper lies within 0.05 mV (tt) and 0.39 mV (ss_cold) of its settled value at the second row, and the taper replica loop keeps 82.9 degrees of margin at tt. The second row then read 0.62 mV from the settled read at tt but 2.41 mV at ss_cold, because the lag node was precharged to loop_pd while the resets hold it 11 mV (tt) to 16 mV (ss_cold) higher, where rd sits after the switch-off edge.
 5. The lag precharge buffer given a deliberate offset of 11 to 18 mV (its output-side input device 6.5 um wide against 8 um). The second row now reads 1.12 mV (tt), 1.93 mV (ss_cold) and 0.10 mV (ff_hot) from the settled read, and 1.66 mV at ss_cold with R_z at 570 um, so startup_second_row is met at every corner, with little margin at ss_cold.
+
+Floating nodes wander under the sparse solver
+---------------------------------------------
+
+At ss, -40 C and 3.6 V the linearity bench read 1.18% INL. Inside a valid window held_sig climbed by up to 30 mV at a steady rate while both of its switches were off and the amplifier output was flat, which no current in the circuit explains. The same 16 us of the bench, rerun from the run folder of ``signoff sim``, gave a spread of held_sig over one window of 33 mV at reltol 1e-4, 17 mV with trapezoidal integration, 2.9 mV at reltol 1e-5, and 0.10 mV with the KLU solver at reltol 1e-4. reltol 1e-6 stopped with a time reversal in the Icarus co-simulation. The default sparse solver therefore loses the charge of a node that has no dc path, and every transient bench now selects KLU (.options klu). The small-signal benches keep the sparse solver, because KLU breaks .noise.
+
+On KLU the held output still moved by about 1 mV in the first 100 ns of each valid window at ss, -40 C and 3.6 V. That is the hold followers settling after hold_sig opens, so valid now rises two cycles after hold_sig opens, and the linearity, row_time and frame benches average each held value over its valid window and fail where it drifts by more than 0.2 mV. The linearity bench then reads 0.18% INL at that crossing.
+
+The lag node between resets floats too, and the lag precharge and the row-time repairs above were tuned on the sparse solver. On KLU the row_time bench reads 2.18 mV at tt, and the start-up bench read the second row 8.2 mV from the read of its eighth row at tt, with the lag node still 26 mV below its settled level at the first row. Both rows stay open in signoff/pending, and the start-up bench now reads twelve rows so that its settled read is defined.
+
+Tighter tolerance stops the co-simulation
+-----------------------------------------
+
+``make convergence`` ran linearity, row_time and frame at tt and at ss, -40 C and 3.6 V with reltol 1e-4 and 1e-5 on KLU (doc/convergence.rst). Every run at reltol 1e-5 stopped with "time reversal in Icarus Shim VPI", because ngspice's d_cosim cannot step back after a rejected time point that the Icarus side has already passed. The same stop was seen at reltol 1e-6 on the sparse solver. Convergence in the solver's tolerance is therefore shown only for the held-node spread of the scratch runs above (0.10 mV on KLU at reltol 1e-4), and the transient figures themselves remain to be shown converged by another route, such as a smaller maximum time step.

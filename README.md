@@ -75,10 +75,14 @@ The same run printed these further figures, which have no row of their own.
 | command | what it does |
 |---|---|
 | `make` | builds the sequencer and runs a whole-column read at typical (`signoff sim ... frame --corner tt`), then prints its results table |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | pytest, the rule check, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make layout` | draws otter_dsamp with layout/otter_dsamp.py into build/gds/ |
+| `make rules` | the project's own check of LU.b and the wide-metal spacing rules on the drawn GDS |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the specified ranges, written to doc/crossings.rst |
+| `make convergence` | outside CI: the transient benches at reltol 1e-4 and 1e-5, written to doc/convergence.rst |
 | `bash .ci/run` | installs what the tests need and runs `make test`; CI calls it |
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest (and matplotlib for doc/plots.py, which draws the datasheet plots from a sign-off run). `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout with the kit's PCells, Magic and Netgen (which signoff uses for LVS and extraction), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy, pytest and the klayout module (and matplotlib for doc/plots.py, which draws the datasheet plots from a sign-off run). `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
 ## Contents
 
@@ -88,9 +92,11 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | top/ | the column netlist otter_column |
 | rtl/ | the sequencer otter_seq |
 | benches/ | ngspice decks, one per sign-off figure, and their post scripts |
-| model/ | measurement code (noise integration, loop gain, INL, power) |
+| layout/ | the drawing script of otter_dsamp, its picture script and the own rule check |
+| crossings/ | configuration and scripts of the crossing and convergence runs outside CI |
+| model/ | measurement code (noise integration, reset channel charge, loop gain, INL, held reads, power) |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | pytest, test circuits in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design failures |
+| doc/ | datasheet, design review, design failures, layout, crossings and convergence reports |
 
 The datasheet (doc/datasheet.rst) gives pins, timing, the valid window and the priming rules. doc/design_review.rst keeps the review of the plan and what covers each finding, and doc/failures.rst the failures met while designing.
