@@ -181,7 +181,7 @@ During the reset the loop runs from pd through the pixel follower to col, throug
 
 .. figure:: reset_loop_taper.png
 
-   Phase margin of the reset loop with the reset gate stepped from vdda to vtaper (reset_loop bench, schematic, sign-off run of commit ee2a3cd, drawn by doc/plots.py).
+   Phase margin of the reset loop with the reset gate stepped from vdda to vtaper (reset_loop bench, schematic, sign-off run of commit 8eb88df, drawn by doc/plots.py).
 
 Reading the output
 ------------------
@@ -190,7 +190,7 @@ The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5
 
 .. figure:: frame_tt.png
 
-   Whole-column read at tt with the sequencer in co-simulation (frame bench, schematic, sign-off run of commit ee2a3cd, drawn by doc/plots.py). The held difference is drawn in colour where valid is high.
+   Whole-column read at tt with the sequencer in co-simulation (frame bench, schematic with the extracted amplifier, sign-off run of commit 8eb88df, drawn by doc/plots.py). The held difference is drawn in colour where valid is high.
 
 Start-up and priming
 --------------------
