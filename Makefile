@@ -4,7 +4,7 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png rules frame test pytest signoff pending crossings convergence clean
+.PHONY: all rtl logic layout layout-png rules frame test pytest signoff pending crossings convergence clean
 
 all: frame
 
@@ -13,6 +13,12 @@ rtl: build/otter_seq.vvp
 build/otter_seq.vvp: rtl/otter_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# sequencer testbenches in Icarus, as the sign-off benches run them
+logic:
+	mkdir -p build/logic/bench build/logic/reset
+	SIGNOFF_DIR=build/logic/bench $(PYTHON) benches/sequencer_bench.py
+	SIGNOFF_DIR=build/logic/reset $(PYTHON) benches/sequencer_reset.py
 
 layout: build/gds/otter_dsamp.gds
 
