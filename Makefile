@@ -4,7 +4,7 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png rules frame test pytest signoff pending crossings convergence clean
+.PHONY: all rtl layout layout-png flow flow-png rules frame test pytest signoff pending crossings convergence clean
 
 all: frame
 
@@ -22,6 +22,14 @@ build/gds/otter_dsamp.gds: layout/otter_dsamp.py
 # doc/otter_dsamp_layout.png is committed; remake it after a layout change
 layout-png: layout
 	$(KLAYOUT) -r layout/otter_dsamp_png.py
+
+# sequencer place and route in build/flow
+flow:
+	$(PYTHON) flow/run.py --work build/flow
+
+# doc/otter_seq_layout.png is committed and is remade after a flow change
+flow-png: flow
+	$(KLAYOUT) -r flow/layout_png.py
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/otter_dsamp.gds

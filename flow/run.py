@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -12,8 +13,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-from measure import MeasureError, figure  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model.measure import MeasureError, figure  # noqa: E402
 
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
@@ -56,7 +57,10 @@ def flow_variables(work, names):
 def read_metrics(path, keys):
     if not path.is_file():
         raise FlowError(f"{path}: no such file")
-    metrics = json.loads(path.read_text())
+    try:
+        metrics = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}: {error}") from None
     values = {}
     for key in keys:
         value = metrics.get(key)
@@ -71,7 +75,7 @@ def check_derate(sdc):
         raise FlowError(f"{sdc}: no such file")
     text = sdc.read_text()
     for kind, factor in DERATE.items():
-        found = re.findall(rf"^set_timing_derate -{kind} ([0-9.]+)\s*$", text, re.MULTILINE)
+        found = re.findall(rf"^set_timing_derate -{kind} ([0-9]+\.[0-9]+)\s*$", text, re.MULTILINE)
         if len(found) != 1 or abs(float(found[0]) - factor) > 1e-6:
             raise FlowError(f"{sdc}: expected one set_timing_derate -{kind} {factor}, found {found}")
 
@@ -83,9 +87,12 @@ def corner_slack(work, results, corner, libraries):
     with open(log, "w") as handle:
         result = subprocess.run(["openroad", "-exit", "-no_init", str(FLOW / "sta.tcl")],
                                 cwd=work, env=env, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
     if result.returncode != 0:
         raise FlowError(f"openroad timing at {corner} exited {result.returncode} (see {log})")
+    return parse_sta(log.read_text(), log)
+
+
+def parse_sta(text, log):
     errors = [line for line in text.splitlines() if re.match(r"\[?(ERROR|Error)", line)]
     if errors:
         raise FlowError(f"{log}: {errors[0]}")
@@ -106,7 +113,17 @@ def corner_slack(work, results, corner, libraries):
             slack[check] = float(found[0])
         except ValueError:
             raise FlowError(f"{log}: unreadable slack {found[0]!r}") from None
+        if not math.isfinite(slack[check]):
+            raise FlowError(f"{log}: {kind} slack is {found[0]}")
     return slack
+
+
+def worst(slack, check):
+    return min(by_check[check] for by_check in slack.values())
+
+
+def violations(route):
+    return route["detailedroute__route__drc_errors"] + route["detailedroute__antenna__violating__nets"]
 
 
 def main():
@@ -150,11 +167,11 @@ def main():
     for corner in corners:
         figure(f"setup_slack_{corner}_ns", slack[corner]["setup"])
         figure(f"hold_slack_{corner}_ns", slack[corner]["hold"])
-    figure("setup_slack_ns", min(slack[corner]["setup"] for corner in corners))
-    figure("hold_slack_ns", min(slack[corner]["hold"] for corner in corners))
+    figure("setup_slack_ns", worst(slack, "setup"))
+    figure("hold_slack_ns", worst(slack, "hold"))
     figure("drc_violations", route["detailedroute__route__drc_errors"])
     figure("antenna_violations", route["detailedroute__antenna__violating__nets"])
-    figure("violations", route["detailedroute__route__drc_errors"] + route["detailedroute__antenna__violating__nets"])
+    figure("violations", violations(route))
     figure("cells", final["finish__design__instance__count__stdcell"])
     figure("cell_area_um2", final["finish__design__instance__area__stdcell"])
     figure("core_area_um2", final["finish__design__core__area"])
