@@ -42,6 +42,9 @@ def main():
     swing = sample_at(time, pd, rows[-1] - 160e-9)[0] - sample_at(time, pd, rows[-1])[0]
 
     # referred to pd, the 0.5 V swing spans the output's own swing, follower gain included
+    # the reads go to a table for the datasheet's plot
+    np.savetxt(os.path.join(run_dir(), "linearity_reads.dat"), np.column_stack([EXPOSURES, output]),
+               header="exposure held_v", comments="")
     figure("inl_pct", best_fit_inl_pct(EXPOSURES, output, abs(output[-1] - output[0])))
     figure("output_swing_v", output[-1] - output[0])
     figure("pd_swing_v", swing)

@@ -74,12 +74,46 @@ def reset_loop_plot(spec):
     plt.close(figure)
 
 
+def spec_values(spec, row):
+    values = {}
+    with open(os.path.join(spec, "values.csv")) as handle:
+        for line in handle.readlines()[1:]:
+            fields = line.strip().split(",")
+            if fields[0] == row:
+                values[fields[1]] = float(fields[2])
+    return values
+
+
+def gain_inl_plot(spec):
+    gain_high, gain_low = spec_values(spec, "gain_high"), spec_values(spec, "gain_low")
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
+    for corner in CORNERS:
+        reads = np.loadtxt(os.path.join(spec, "linearity", corner, "linearity_reads.dat"), skiprows=1)
+        exposure, held = reads[:, 0], reads[:, 1]
+        slope, intercept = np.polyfit(exposure, held, 1)
+        span = abs(held[-1] - held[0])
+        label = f"{corner}: gain {gain_high[corner]:.3f} high, {gain_low[corner]:.4f} low"
+        upper.plot(exposure, held, marker="o", markersize=3, label=label)
+        lower.plot(exposure, 100 * (held - (slope * exposure + intercept)) / span, marker=".", label=corner)
+    upper.set_ylabel("out_ref - out_sig (V)")
+    upper.legend(fontsize=7)
+    upper.set_title("Low-range read against exposure, and its deviation from the best-fit line", fontsize=9)
+    for limit in (-1, 1):
+        lower.axhline(limit, color="0.5", linestyle="--", linewidth=0.8)
+    lower.set_ylabel("INL (% of swing)")
+    lower.set_xlabel("exposure (share of the 0.5 V pixel swing)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "gain_inl.png"), dpi=90)
+    plt.close(figure)
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__.strip())
     spec = sys.argv[1]
     frame_plot(spec)
     reset_loop_plot(spec)
+    gain_inl_plot(spec)
 
 
 if __name__ == "__main__":

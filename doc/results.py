@@ -1,0 +1,309 @@
+"""Write the results tables of the datasheet and the README from one sign-off run.
+
+usage: python3 doc/results.py BUILD_SIGNOFF --commit HASH --date YYYY-MM-DD --ci-seconds N
+
+BUILD_SIGNOFF is the build/signoff folder of a clone in which `.ci/run` ran. The script writes
+doc/results.rst and the part of README.md between its two results markers.
+"""
+
+import argparse
+import csv
+import json
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+CONFIGS = ("otter_column", "otter_dsamp")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BEGIN = "<!-- results: written by doc/results.py, do not edit by hand -->"
+END = "<!-- end of results -->"
+
+# benches whose netlist holds no amplifier, and benches that are not transistor simulations
+SOURCE = {
+    "reset_noise": "schematic",
+    "reset_loop": "schematic",
+    "model": "model, against the schematic with the extracted amplifier",
+    "sequencer_bench": "RTL in Icarus",
+    "sequencer_reset": "RTL in Icarus",
+    "sequencer_flow": "routed layout (OpenROAD, slow and fast Liberty)",
+}
+SOURCE_WITH_AMPLIFIER = "schematic with the extracted amplifier"
+
+# figures without a row of their own: label, bench, figure names, format
+FURTHER = [
+    ("hard-reset noise charge over C_node, uV", "reset_noise", ("hard_uv",), "{:.0f}"),
+    ("feedback-reset noise charge over C_node, uV", "reset_noise", ("feedback_uv",), "{:.0f}"),
+    ("reset ratio integrated to 10 GHz / 1 THz / 1 PHz", "reset_noise", ("ratio_10ghz", "ratio_1thz", "ratio_1phz"), "{:.3f}"),
+    ("pixel node capacitance from the ac reading, fF", "reset_noise", ("node_cap_ff",), "{:.1f}"),
+    ("dc gain at rd, dB", "reset_loop", ("dc_gain_db",), "{:.1f}"),
+    ("gm R_z G_sf", "reset_loop", ("gm_rz_gsf",), "{:.2f}"),
+    ("end-of-taper channel conductance, nS", "reset_loop", ("g_end_ns",), "{:.2f}"),
+    ("end-of-taper pixel pole, kHz", "reset_loop", ("pixel_pole_khz",), "{:.1f}"),
+    ("readout noise of pixel follower / column source / amplifier / bias, uV", "readout_noise",
+     ("pixel_follower_uv", "column_source_uv", "amp_uv", "bias_uv"), "{:.0f}"),
+    ("readout noise of hold followers / hold kT/C / az, uV", "readout_noise", ("follower_uv", "hold_ktc_uv", "az_uv"), "{:.1f}"),
+    ("model readout noise / transistor estimate, uV", "model", ("model_uv", "transistor_uv"), "{:.1f}"),
+    ("model reset-noise ratio", "model", ("reset_ratio",), "{:.3f}"),
+    ("model high-range gain error, %", "model", ("gain_error_pct",), "{:.2f}"),
+    ("row time, high range at the output, mV", "row_time", ("dark_shift_high_mv",), "{:.2f}"),
+    ("largest drift of a held read in its valid window, mV", "row_time", ("drift_mv",), "{:.3f}"),
+    ("lowest col during a read, V", "frame", ("col_min_v",), "{:.3f}"),
+    ("pd minus vpix_rst when rst leaves vtaper, mV", "frame", ("pd_error_mv",), "{:.1f}"),
+    ("rd's distance from the nearer rail when rst leaves vtaper, V", "frame", ("rd_margin_v",), "{:.2f}"),
+    ("hold load vsd minus vdsat at the highest held level, V", "frame", ("hold_margin_v",), "{:.2f}"),
+    ("vtaper against taper_raw at the end of the taper, mV", "frame", ("vtaper_error_mv",), "{:.1f}"),
+    ("power at the corner, uW", "frame", ("power_uw",), "{:.0f}"),
+    ("pixel swing of the brightest exposure, V", "linearity", ("pd_swing_v",), "{:.3f}"),
+]
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+
+
+class ResultsError(Exception):
+    pass
+
+
+def load_config(name):
+    path = os.path.join(ROOT, "signoff", f"{name}.toml")
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    specs = list(config.get("spec", []))
+    included = config.get("include")
+    if included:
+        with open(os.path.join(ROOT, included), "rb") as handle:
+            locked = tomllib.load(handle)
+        specs = list(locked.get("spec", [])) + specs
+    return specs
+
+
+def read_values(folder):
+    path = os.path.join(folder, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise ResultsError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return values
+
+
+def read_report(folder):
+    path = os.path.join(folder, "report.json")
+    if not os.path.isfile(path):
+        raise ResultsError(f"{path}: no such file")
+    with open(path) as handle:
+        report = json.load(handle)
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    return report, items, report["checks"]["spec"]["notes"]
+
+
+def read_pending():
+    rows = set()
+    with open(os.path.join(ROOT, "signoff", "pending")) as handle:
+        for line in handle:
+            if line.strip():
+                rows.add(line.split()[0])
+    return rows
+
+
+def margin(spec, value):
+    """Distance inside the nearer limit; a row without limits ranks by value."""
+    bounds = []
+    if "max" in spec:
+        bounds.append(spec["max"] - value)
+    if "min" in spec:
+        bounds.append(value - spec["min"])
+    return min(bounds) if bounds else -abs(value)
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    text = ", ".join(parts) if parts else "reported"
+    unit = spec.get("unit", "")
+    return f"{text} {unit}".strip() if parts else text
+
+
+def corner_cells(spec, entries):
+    """Worst value per corner; samples and crossings say so."""
+    cells = {}
+    for corner in CORNERS:
+        here = [(where, value) for where, value in entries if where.split()[0].rstrip(",") == corner]
+        if not here:
+            cells[corner] = ""
+            continue
+        detail = here[0][0][len(corner):].strip(" ,")
+        if "3sigma" in detail:
+            low, high = sorted(value for _, value in here)
+            cells[corner] = f"{low:.4g} to {high:.4g} ({detail})"
+            continue
+        where, value = min(here, key=lambda item: margin(spec, item[1]))
+        text = f"{value:.4g}"
+        detail = where[len(corner):].strip(" ,")
+        if "sample" in detail:
+            text += f" ({len(here)} samples)"
+        elif detail:
+            text += f" ({detail})"
+        cells[corner] = text
+    return cells
+
+
+def status_text(spec, item, notes, pending, config):
+    if spec.get("stretch"):
+        note = [text for text in notes if text.startswith(f"stretch row {spec['name']},")]
+        if not note:
+            return "not run"
+        if "not measured" in note[0]:
+            return "not measured"
+        if "min" not in spec and "max" not in spec:
+            return "reported"
+        return "stretch, missed" if ", missed" in note[0] else "stretch, met"
+    if item is None:
+        return "not run"
+    if item["status"] == "pass":
+        return "met"
+    if f"{config}:spec:{spec['name']}" in pending:
+        return "missed, pending"
+    return "missed"
+
+
+def source_of(spec, config):
+    if config == "otter_dsamp":
+        return "extracted"
+    bench = spec["figure"].split(".")[0]
+    return SOURCE.get(bench, SOURCE_WITH_AMPLIFIER)
+
+
+def results_rows(build):
+    pending = read_pending()
+    rows, verdicts = [], {}
+    for config in CONFIGS:
+        folder = os.path.join(build, config)
+        values = read_values(folder)
+        report, items, notes = read_report(folder)
+        verdicts[config] = report["verdict"]
+        for spec in load_config(config):
+            entries = values.get(spec["name"], [])
+            rows.append({
+                "name": spec["name"] if config == "otter_column" else f"{spec['name']} ({config})",
+                "about": spec.get("about", spec["name"]),
+                "limit": limit_text(spec),
+                "cells": corner_cells(spec, entries),
+                "source": source_of(spec, config),
+                "status": status_text(spec, items.get(spec["name"]), notes, pending, config),
+            })
+    return rows, verdicts
+
+
+def further_figures(build):
+    spec_folder = os.path.join(build, "otter_column", "spec")
+    table = []
+    for label, bench, names, fmt in FURTHER:
+        cells = []
+        for corner in CORNERS:
+            found = {}
+            for log in ("run.log", "post.log", "command.log"):
+                path = os.path.join(spec_folder, bench, corner, log)
+                if os.path.isfile(path):
+                    with open(path, errors="replace") as handle:
+                        for line in handle:
+                            match = FIGURE_LINE.match(line)
+                            if match:
+                                found[match.group(1)] = float(match.group(2))
+            missing = [name for name in names if name not in found]
+            if missing:
+                raise ResultsError(f"{bench} at {corner} printed no {', '.join(missing)}")
+            cells.append(" / ".join(fmt.format(found[name]) for name in names))
+        table.append((f"{label} ({bench})", cells))
+    return table
+
+
+def rst_table(header, body, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
+    for row in [header] + body:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return "\n".join(lines)
+
+
+def write_rst(rows, further, run):
+    header = ["row", "limit", "tt", "ss_cold", "ff_hot", "source", "status"]
+    body = [[f"{row['name']}: {row['about']}", row["limit"]] + [row["cells"][c] for c in CORNERS]
+            + [row["source"], row["status"]] for row in rows]
+    text = [
+        ".. written by doc/results.py from the sign-off run named below, do not edit by hand",
+        "",
+        f"Every figure in these tables comes from {run}.",
+        "",
+        rst_table(header, body, [40, 10, 9, 9, 9, 14, 9]),
+        "",
+        "The same run printed these figures, which have no row of their own.",
+        "",
+        rst_table(["figure (bench)", "tt", "ss_cold", "ff_hot"], [[label] + cells for label, cells in further], [46, 18, 18, 18]),
+        "",
+    ]
+    with open(os.path.join(ROOT, "doc", "results.rst"), "w") as handle:
+        handle.write("\n".join(text))
+
+
+def markdown_section(rows, further, run, verdicts, ci_seconds):
+    def cell(text):
+        return text.replace("|", "/")
+
+    out = [BEGIN, "", f"Every figure below comes from {run}.", ""]
+    out.append(f"signoff ended {verdicts['otter_column']} for otter_column and {verdicts['otter_dsamp']} for otter_dsamp. "
+               "Rows that are missed are listed in signoff/pending, with their reasons.")
+    out.append("")
+    out.append("| row | limit | tt | ss_cold | ff_hot | source | status |")
+    out.append("|---|---|---|---|---|---|---|")
+    for row in rows:
+        out.append("| " + " | ".join(cell(text) for text in [f"{row['name']}: {row['about']}", row["limit"]]
+                                      + [row["cells"][c] for c in CORNERS] + [row["source"], row["status"]]) + " |")
+    out.append("")
+    out.append("The same run printed these figures, which have no row of their own.")
+    out.append("")
+    out.append("| figure (bench) | tt | ss_cold | ff_hot |")
+    out.append("|---|---|---|---|")
+    for label, cells in further:
+        out.append("| " + " | ".join([cell(label)] + cells) + " |")
+    out.append("")
+    out.append(f"`.ci/run` took {ci_seconds} s on 8 cores.")
+    out.append("")
+    out.append(END)
+    return "\n".join(out)
+
+
+def write_readme(section):
+    path = os.path.join(ROOT, "README.md")
+    with open(path) as handle:
+        text = handle.read()
+    start, stop = text.find(BEGIN), text.find(END)
+    if start < 0 or stop < start:
+        raise ResultsError("README.md has no results markers")
+    with open(path, "w") as handle:
+        handle.write(text[:start] + section + text[stop + len(END):])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("build")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--date", required=True)
+    parser.add_argument("--ci-seconds", required=True, type=int)
+    args = parser.parse_args()
+    run = f"`bash .ci/run` on a clean clone of commit {args.commit} ({args.date})"
+    rows, verdicts = results_rows(args.build)
+    further = further_figures(args.build)
+    write_rst(rows, further, run)
+    write_readme(markdown_section(rows, further, run, verdicts, args.ci_seconds))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ResultsError as error:
+        sys.exit(f"results: {error}")
