@@ -3,7 +3,7 @@ OTTER-Column datasheet
 
 OTTER-Column is one column of a low-light image sensor on IHP SG13G2. A 3T photodiode pixel is reset by a feedback loop through its column and a five-transistor reset OTA, and its reset gate is tapered so that the loop suppresses the reset noise before the switch opens. A switched-capacitor double-sampling amplifier with gains of 4 and 1 forms reset minus signal, and a hold stage presents it to an external ADC as the held differential voltage out_ref minus out_sig. A SystemVerilog sequencer times each row, and level shifters turn its 1.2 V phases into switch clocks at the analog supply. Every analog device is sg13_hv and every capacitor is cap_cmim.
 
-Performance figures, with their limits, corners and the run that made them, are in the results table of the README. This document gives what is needed to use the column.
+Every specified figure is listed under Results with its limit, corners, source (model, schematic or extracted layout) and the run that made it.
 
 Operating conditions
 --------------------
@@ -128,7 +128,7 @@ otter_seq (rtl/otter_seq.sv) counts cycles of a 20 MHz clock. A row starts when 
      - output
      - out_ref minus out_sig holds a complete read
 
-After rst_n every output is in its safe state: az closed, both hold switches open, row lines low and lag_en low.
+While rst_n is asserted every output is in its safe state: az closed, both hold switches open, row lines low, lag_en low, valid low and range_hi low (gain 1). An idle sequencer keeps the same outputs, except that valid and range_hi stay as the last row left them.
 
 Row timing
 ----------
@@ -174,6 +174,15 @@ In a 50 us row every edge but the deselect and the rise of valid moves to ten ti
 
 The row driver decodes row_rst and row_taper as follows: row_rst alone drives rst to vdda, both together pull rst towards vtaper through about 220 kOhm, row_taper alone through about 500 kOhm, and neither drives rst to 0 V.
 
+Reading the output
+------------------
+
+The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5 us rows the window runs from cycle 98 of one row to cycle 6 of the next, 400 ns. valid rises two cycles after hold_sig opens, because the hold followers need about 100 ns to settle within 0.1 mV at ss, -40 C and 3.6 V (linearity bench, schematic). When no row follows, valid stays high until the next row starts. Outside the window out_ref follows the next row's auto-zero level and out_sig the next pixel.
+
+.. figure:: frame_tt.png
+
+   Whole-column read at tt with the sequencer in co-simulation (frame bench, schematic with the extracted amplifier, sign-off run of commit 8eb88df, drawn by doc/plots.py). The held difference is drawn in colour where valid is high.
+
 Reset loop
 ----------
 
@@ -183,14 +192,20 @@ During the reset the loop runs from pd through the pixel follower to col, throug
 
    Phase margin of the reset loop with the reset gate stepped from vdda to vtaper (reset_loop bench, schematic, sign-off run of commit 8eb88df, drawn by doc/plots.py).
 
-Reading the output
-------------------
+Readout chain
+-------------
 
-The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5 us rows the window runs from cycle 98 of one row to cycle 6 of the next, 400 ns. valid rises two cycles after hold_sig opens, because the hold followers need about 100 ns to settle within 0.1 mV at ss, -40 C and 3.6 V (linearity bench, schematic). When no row follows, valid stays high until the next row starts. Outside the window out_ref follows the next row's auto-zero level and out_sig the next pixel.
+The column line drives the double-sampling amplifier through its sampling capacitor Cs of 400 fF, four 100 fF cap_cmim units. The amplifier is a folded cascode with a pMOS input pair (40 um by 1 um, 16 uA tail), a cascoded pMOS mirror and 0.5 pF of load at out. In the high range one 100 fF unit is in feedback and the gain from col to out is 4. In the low range the range switches add the other three units and the gain is 1. range_hi is taken when a row starts and must not change the switches inside a row.
 
-.. figure:: frame_tt.png
+While az is closed the amplifier sits in unity feedback at vcm and Cs samples the column's signal level. hold_ref tracks out and opens with the az charge on it. The pixel is then reset, out moves by the gain times the column's step from its signal level to its reset level, and hold_sig opens on that level. The held difference out_ref minus out_sig is therefore the gain times the column's change, free of the amplifier's offset and of the charge that az leaves on its input. Each hold capacitor is 1 pF and is read through a pMOS source follower (6 uA) into 1 pF of ADC load.
 
-   Whole-column read at tt with the sequencer in co-simulation (frame bench, schematic with the extracted amplifier, sign-off run of commit 8eb88df, drawn by doc/plots.py). The held difference is drawn in colour where valid is high.
+The column-to-output gain is 3.98 in the high range and 0.999 in the low range, and the low-range read departs from a straight line by about 0.5% of the 0.5 V pixel swing (results table). The gain error is set by the amplifier's finite loop gain and the parasitic capacitance at its input, and the noise model below gives it from the amplifier's own loop gain.
+
+.. figure:: gain_inl.png
+
+   Low-range read against exposure and its deviation from the best-fit line, at every corner (linearity bench, schematic with the extracted amplifier, sign-off run named under Results, drawn by doc/plots.py). The legend gives each corner's gain from the gain bench of the same run.
+
+The readout-chain noise is referred to pd and covers the pixel follower, the column source, the amplifier, the bias lines, the hold followers, kT/C of both hold capacitors and the part of the az charge that the read does not cancel. It is a .noise estimate at fixed bias, weighted by the double-sampling transfer |2 sin(pi f T)|^2 with T the time from hold_ref opening to hold_sig opening (4.15 us in a 5 us row), and integrated from 1 Hz to 1 GHz, where the last decade holds under 0.2% of the total. ngspice has no periodic noise analysis, so the figure is an estimate. The shares of each group are listed with the results.
 
 Start-up and priming
 --------------------
@@ -202,3 +217,48 @@ lag_en is low while rst_n is asserted, so the reset OTA's lag capacitor C_z is i
 The first five rows after rst_n are priming rows and must be discarded. In the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver), the lag node reaches the first reset 26 mV (tt), 63 mV (ss_cold) and 8 mV (ff_hot) below the level that the resets settle to, and the reads come within 2 mV of the settled read (the mean of rows 9 to 12) from row 4 at tt, row 6 at ss_cold and row 2 at ff_hot. The second row lies 8.2, 21.4 and 1.9 mV from it, so the specified 2 mV at the second row is not met (listed in signoff/pending). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run.
 
 After a change of row_long, every pixel still holds a reset made at the old row length. The first read of every pixel of the sensor after such a change is therefore a priming read and must be discarded, not only the first row.
+
+Layout
+------
+
+The double-sampling amplifier otter_dsamp is drawn by layout/otter_dsamp.py, passes the PDK's KLayout DRC and matches its schematic in LVS, and every bench that contains it simulates its extracted netlist. doc/layout.rst gives its floorplan and matching. The other analog blocks are schematics simulated with junction areas and estimated wire loads.
+
+.. figure:: otter_dsamp_layout.png
+
+   otter_dsamp, 137.5 um by 200.0 um (build/gds/otter_dsamp.gds from ``make layout``, drawn by layout/otter_dsamp_png.py).
+
+The sequencer is placed and routed by the PDK's stock OpenROAD flow (flow/run.py, ``make flow``) from rtl/otter_seq.sv, synthesised by Yosys with read_slang. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once, with a 5% derate (early 0.95, late 1.05) and a 50 ns clock. The inputs arrive up to 20 ns after the clock edge, and every phase must leave the block within 5 ns of the edge so that the kit buffers and level shifters keep the order of the cycles. The slack is then taken again with each corner's Liberty loaded alone, and the violations are the detailed router's DRC count plus the nets that fail the antenna check. The flow's ``make lvs`` fails as installed and is not run. The PDK's KLayout deck, run once outside CI with ``make drc`` of the flow, reports only the whole-die density rules on the 140 um by 140 um die, because the block has no fill of its own. Density is left to the chip's fill.
+
+.. figure:: otter_seq_layout.png
+
+   otter_seq routed in a 140 um by 140 um die (``make flow``, drawn by flow/layout_png.py).
+
+Verification
+------------
+
+``bash .ci/run`` runs pytest and then ``signoff run`` on signoff/otter_column.toml and signoff/otter_dsamp.toml. The benches run at three corners (tt at 3.3 V and 27 C, ss_cold with slow transistors at 3.0 V and -40 C, ff_hot with fast transistors at 3.6 V and 85 C, with the worst and best passives respectively), the reset rows over ten fixed-seed mismatch samples at every corner and the gain rows over ten at tt. The whole column runs with every analog block as transistors and the sequencer co-simulated in Icarus. Rows that name their own crossing (fast and hot at 3.0 V, slow and cold at 3.6 V) are listed with the results.
+
+The sequencer is checked by two testbenches in Icarus. tb/otter_seq_tb.sv holds a reference model written from the row timing above and compares every output on every cycle over 5 us and 50 us rows in both ranges, rows started from idle and back to back, start withdrawn at the end of a row, inputs that change inside a row, and rst_n asserted in the middle of a row. tb/otter_seq_reset_tb.sv asserts rst_n with the clock stopped and running and with unknown or toggling inputs, and counts every unknown output after reset.
+
+Each planted fault is a patch that signoff applies to a copy of the project, and each must be caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - caught by
+   * - short_lag_resistor
+     - R_z drawn at a tenth of its length
+     - reset_noise_ratio
+   * - late_az_open
+     - az timed from the hold_ref edge, so it is still closed when hold_ref opens
+     - logic_bench
+   * - sink_row_ties
+     - substrate ties of the amplifier's sink row kept at the row ends only
+     - the project's rule script (LU.b), which the kit's deck passes
+
+Results
+-------
+
+.. include:: results.rst
