@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -58,22 +59,53 @@ def device_totals(table):
     return totals
 
 
-def group_of(device):
+def az_switches(netlist):
+    """Instance names of the az switch in otter_dsamp, drawn or schematic: the MOS devices
+    between inn and out whose gate is az or az_b."""
+    joined = re.sub(r"\n\+", " ", netlist)
+    match = re.search(r"^\.subckt\s+otter_dsamp\s.*?^\.ends\b", joined, re.M | re.S | re.I)
+    if not match:
+        raise measure.MeasureError("no subcircuit otter_dsamp in the netlist")
+    names = set()
+    for line in match.group(0).splitlines()[1:]:
+        fields = line.split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and "mos" in fields[5].lower():
+            if fields[2].lower() in ("az", "az_b") and {fields[1].lower(), fields[3].lower()} == {"inn", "out"}:
+                names.add(fields[0].lower())
+    if not names:
+        raise measure.MeasureError("no az switch between inn and out in otter_dsamp")
+    return names
+
+
+def deck_netlist(folder, deck):
+    """The deck's own text and every file it includes from its folder."""
+    with open(os.path.join(folder, deck)) as handle:
+        text = handle.read()
+    for name in re.findall(r"^\.include\s+\"?([^\"\s]+)", text, re.M | re.I):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            with open(path) as handle:
+                text += "\n" + handle.read()
+    return text
+
+
+def group_of(device, switches=()):
     parts = device.split(".")
     if len(parts) < 3:
         return "bench"
     instance = parts[1]
 
     # the open az switch carries the bench's 100 pA edge current, so its noise is the bench's
-    if instance == "xamp" and parts[2].startswith("xaz"):
+    if instance == "xamp" and parts[2] in switches:
         return "bench"
     if instance == "xhold":
         return "hold_switch" if parts[2].startswith("xs") else "follower"
     return {"xpixel": "pixel_follower", "xcolsrc": "column_source", "xamp": "amp", "xbias": "bias"}.get(instance, "bench")
 
 
-def main():
-    folder = measure.run_dir()
+def estimate(folder, temp_c, netlist):
+    """Readout-chain noise from the deck's results in folder, as figures by name (uV referred to pd)."""
+    switches = az_switches(netlist)
     table = read_densities(os.path.join(folder, "readout_noise_density.dat"))
     freq = table["frequency"]
     if len(freq) < 2 or np.any(np.diff(freq) <= 0):
@@ -117,7 +149,7 @@ def main():
     # follower adds its own noise once after sampling (only out_sig's is simulated)
     variance, variance_top = {}, 0.0
     for device, density in totals.items():
-        group = group_of(device)
+        group = group_of(device, switches)
         if device == "rpd" or group == "hold_switch":
             continue
         if group == "follower":
@@ -155,19 +187,27 @@ def main():
     variance_top += (az_step * measure.noise_rms(az_freq[az_top], az_density[az_top])) ** 2
 
     # the hold switches' share is replaced by kT/C on each 1 pF hold capacitor
+    variance["hold_ktc"] = 2 * measure.ktc_rms(HOLD_CAPACITANCE, temp_c) ** 2
+
+    figures = {}
+    for group in ("pixel_follower", "column_source", "amp", "bias", "follower", "hold_ktc", "az", "bench"):
+        figures[f"{group}_uv"] = 1e6 * np.sqrt(variance.get(group, 0.0)) / gain
+    figures["gain_pd"] = gain
+    figures["az_settle_tau_ns"] = 1e9 * settle_tau
+    figures["az_unsettled_pct"] = 100 * unsettled
+    total = sum(variance.values())
+    figures["top_decade_pct"] = 100 * variance_top / total
+    figures["pixel_uv"] = 1e6 * np.sqrt(total) / gain
+    return figures
+
+
+def main():
     if "SIGNOFF_TEMP" not in os.environ:
         raise measure.MeasureError("SIGNOFF_TEMP is not set")
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    variance["hold_ktc"] = 2 * measure.ktc_rms(HOLD_CAPACITANCE, temp) ** 2
-
-    for group in ("pixel_follower", "column_source", "amp", "bias", "follower", "hold_ktc", "az", "bench"):
-        measure.figure(f"{group}_uv", 1e6 * np.sqrt(variance.get(group, 0.0)) / gain)
-    measure.figure("gain_pd", gain)
-    measure.figure("az_settle_tau_ns", 1e9 * settle_tau)
-    measure.figure("az_unsettled_pct", 100 * unsettled)
-    total = sum(variance.values())
-    measure.figure("top_decade_pct", 100 * variance_top / total)
-    measure.figure("pixel_uv", 1e6 * np.sqrt(total) / gain)
+    folder = measure.run_dir()
+    figures = estimate(folder, float(os.environ["SIGNOFF_TEMP"]), deck_netlist(folder, "run.sp"))
+    for name, value in figures.items():
+        measure.figure(name, value)
 
 
 if __name__ == "__main__":
