@@ -34,13 +34,15 @@ CLOCK_PERIOD = 50e-9
 VCM_SOURCE_R = 1e3
 KIT_MISMATCH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 
-# telegraph traps: even in log tau from 10 ns to 100 s, and even in energy over 8 kT about the Fermi level
+# telegraph traps, even in log tau and even in energy over 8 kT about the Fermi level.
+# 10 ns to 100 s are traps 0.4 nm to 2 nm into the oxide (Noise chapter, "One trap"). Faster traps
+# average out within the chain's bandwidth, and slower ones seldom switch between the two samples.
 TRAP_TAUS = (1e-8, 1e2)
 TRAP_WINDOW_KT = 8.0
 COLUMNS = 4096
 SEED = 20260101
 
-FLICKER_SLOPES = tuple(np.round(np.arange(0.7, 1.41, 0.01), 2))
+FLICKER_SLOPES = tuple(np.round(np.arange(0.5, 1.51, 0.01), 2))
 
 # fit bands, below the poles that shape each density
 PIXEL_BAND = (1e3, 10e6)
@@ -65,9 +67,10 @@ def instances(netlist, cell):
 
 def amplifier_devices(netlist):
     """The az switches and the C_s and C_f units of otter_dsamp, drawn or schematic."""
+    switch_names = readout_noise.az_switches(netlist)
     switches, c_s, c_f = [], [], []
     for name, nodes, model, _ in instances(netlist, "otter_dsamp"):
-        if "mos" in model and len(nodes) == 4 and nodes[1] in ("az", "az_b") and {nodes[0], nodes[2]} == {"inn", "out"}:
+        if name in switch_names:
             switches.append((name, model))
         elif model == "cap_cmim" and set(nodes) == {"inn", "out"}:
             c_f.append(name)
@@ -78,11 +81,11 @@ def amplifier_devices(netlist):
     return switches, c_s, c_f
 
 
-def follower_area(netlist):
-    for name, nodes, model, parameters in instances(netlist, "otter_pixel"):
-        if name == "xfollow":
+def gate_area(netlist, cell, device):
+    for name, _, _, parameters in instances(netlist, cell):
+        if name == device:
             return spice_number(parameters["w"]) * spice_number(parameters["l"])
-    raise MeasureError("otter_pixel has no xfollow")
+    raise MeasureError(f"{cell} has no {device}")
 
 
 def spice_number(text):
@@ -93,35 +96,30 @@ def spice_number(text):
     return float(match.group(1)) * scale[match.group(2)]
 
 
-def write_deck(folder, netlist):
+def write_deck(template, path, replace=None):
+    """A deck from its template, with the corner's header and the netlist included after the title line."""
+    with open(template) as handle:
+        title, body = handle.read().split("\n", 1)
+    for key, text in (replace or {}).items():
+        if key not in body:
+            raise MeasureError(f"{template}: no {key}")
+        body = body.replace(key, text)
+    with open(path, "w") as handle:
+        handle.write(title + "\n")
+        handle.write(f".include {environment('SIGNOFF_HEADER')}\n")
+        handle.write(f".include {environment('SIGNOFF_NETLIST')}\n")
+        handle.write(body)
+    return path
+
+
+def amplifier_readings(netlist):
+    """Control lines that read the az switches' conductance and the C_s and C_f units by their netlist names."""
     switches, c_s, c_f = amplifier_devices(netlist)
     lines = [f"let az_g_{index} = @n.xamp.{name}.n{model}[gds]" for index, (name, model) in enumerate(switches)]
     lines += [f"let c_s_{index} = @c.xamp.{name}.c1[capacitance]" for index, name in enumerate(c_s)]
     lines += [f"let c_f_{index} = @c.xamp.{name}.c1[capacitance]" for index, name in enumerate(c_f)]
-    names = " ".join(line.split()[1] for line in lines)
-    lines.append(f"wrdata model_amp_op.dat {names}")
-    with open(DECK) as handle:
-        title, body = handle.read().split("\n", 1)
-    body = body.replace("@SWITCH_OP@", "\n".join(lines))
-    path = os.path.join(folder, "model_run.sp")
-    with open(path, "w") as handle:
-        handle.write(title + "\n")
-        handle.write(f".include {environment('SIGNOFF_HEADER')}\n")
-        handle.write(f".include {environment('SIGNOFF_NETLIST')}\n")
-        handle.write(body)
-    return path
-
-
-def write_transistor_deck(folder):
-    with open(TRANSISTOR_DECK) as handle:
-        title, body = handle.read().split("\n", 1)
-    path = os.path.join(folder, "readout_noise_run.sp")
-    with open(path, "w") as handle:
-        handle.write(title + "\n")
-        handle.write(f".include {environment('SIGNOFF_HEADER')}\n")
-        handle.write(f".include {environment('SIGNOFF_NETLIST')}\n")
-        handle.write(body)
-    return path
+    lines.append("wrdata model_amp_op.dat " + " ".join(line.split()[1] for line in lines))
+    return "\n".join(lines)
 
 
 def scalars(path):
@@ -319,12 +317,16 @@ def block_parameters(folder, netlist, temp_k):
     gain_freq, ota_gain = transfer(folder, "model_ota_ac.dat", "v(rd_loop)")
     referred = np.interp(ota_freq, gain_freq, np.abs(ota_gain)) ** 2
     fitted("reset OTA", ota_freq, ota_power / referred, OTA_BAND, params, "ota")
+    vref_freq, vref_power = line_power(folder, "model_vref_noise.dat")
+    fitted("vref_rst", vref_freq, vref_power, OTA_BAND, params, "vref")
 
     # telegraph traps and offsets of the pixel follower
     params["cox_area"] = op["follower_cox"]
-    params["follower_area"] = follower_area(netlist)
+    params["follower_area"] = gate_area(netlist, "otter_pixel", "xfollow")
     params["oxide"] = column.EPSILON_OX * params["follower_area"] / params["cox_area"]
-    sink_area = 20e-6 * 4e-6
+
+    # column current offset from the sink's threshold mismatch, with the kit's Pelgrom coefficient
+    sink_area = gate_area(netlist, "otter_colsrc", "xsink")
     params["current_sigma"] = kit_vt_mismatch() / math.sqrt(sink_area * 1e12) * op["sink_gm"] / op["follower_id"]
     return params
 
@@ -337,12 +339,13 @@ def main():
         netlist = handle.read()
 
     # block runs
-    simulate(folder, write_deck(folder, netlist))
+    deck = write_deck(DECK, os.path.join(folder, "model_run.sp"), {"@AMPLIFIER_READINGS@": amplifier_readings(netlist)})
+    simulate(folder, deck)
 
     # the transistor estimate, same deck and post-processing as the readout_noise bench
     transistor_folder = os.path.join(folder, "transistor")
     os.makedirs(transistor_folder, exist_ok=True)
-    simulate(transistor_folder, write_transistor_deck(transistor_folder))
+    simulate(transistor_folder, write_deck(TRANSISTOR_DECK, os.path.join(transistor_folder, "readout_noise_run.sp")))
     transistor = readout_noise.estimate(transistor_folder, temp_c, netlist)
 
     params = block_parameters(folder, netlist, temp_k)
@@ -417,7 +420,7 @@ def main():
 
 def print_parameters(params):
     """Fitted parameters: densities in nV/rtHz, poles in kHz."""
-    for name in ("pixel", "sink", "amp", "hold", "vbn", "vbp", "ota"):
+    for name in ("pixel", "sink", "amp", "hold", "vbn", "vbp", "ota", "vref"):
         figure(f"{name}_white_nv", 1e9 * math.sqrt(params[f"{name}_white"]))
         figure(f"{name}_corner_khz", 1e-3 * params[f"{name}_corner"])
         figure(f"{name}_slope", params[f"{name}_slope"])

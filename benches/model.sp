@@ -96,7 +96,8 @@ let r_z = @n.xota.xrz.nr1[r_ac]
 let c_z = @c.xota.xcz.c1[capacitance]
 let hold_c = @c.xhold.xcg.c1[capacitance]
 wrdata model_op.dat vdd_v pd_v col_v pd_loop_v rst_loop_v follower_gm follower_id follower_cox sink_gm filter_r g_end ota_gm ota_gout r_z c_z hold_c
-@SWITCH_OP@
+* the bench script puts the readings of the az switches and the C_s and C_f units here, by their netlist names
+@AMPLIFIER_READINGS@
 
 * pixel block: pd to col, and vbn to col through the source's gate filter
 ac dec 20 1 1g

@@ -14,7 +14,12 @@ CHARGE = 1.602176634e-19
 EPSILON_OX = 3.9 * 8.8541878128e-12
 
 # telegraph traps, after the Noise chapter of the integrated-circuits course, "One trap":
-# tau = tau_0 exp(x / lambda) with tau_0 = 0.1 ns and lambda = 0.08 nm
+# tau = tau_0 exp(x / lambda) with tau_0 = 0.1 ns and lambda = 0.08 nm.
+# The step of one electron is q / (W L Cox) ("How big is one step", and 3.3.4 of chapter 3 of the
+# inversion-coefficient book). "How many traps" counts N_t kT W L lambda ln 10, 2.4 per um2 and decade
+# for a sky130 nfet. Here the count is taken from the follower's own fitted flicker density through
+# McWhorter's sum ("Many traps"), so that the traps of a column replace its share of flicker noise
+# rather than add to it.
 TRAP_TAU_0 = 1e-10
 TRAP_LAMBDA = 0.08e-9
 
@@ -171,10 +176,10 @@ def readout_shares(params, period, temp_k):
     shares["follower"] = 2 * integrate(freq, follower) / gain ** 2
     shares["hold_ktc"] = 2 * ktc_variance(params["hold_c"], temp_k) / gain ** 2
 
-    # inn's noise frozen when az opens, left unsettled when hold_ref opens
-    tau = 1 / (2 * np.pi * params["amp_pole"] * params["inverse_beta"])
-    frozen = amp * np.abs(low_pass(freq, 1 / (2 * np.pi * tau))) ** 2
-    unsettled = math.exp(-params["settle_time"] * 2 * np.pi * params["amp_pole"])
+    # inn's noise frozen when az opens, over the unity-feedback bandwidth of the az phase,
+    # and the part still unsettled through the closed-loop pole when hold_ref opens
+    frozen = amp * np.abs(low_pass(freq, params["amp_pole"] * params["inverse_beta"])) ** 2
+    unsettled = math.exp(-2 * np.pi * params["amp_pole"] * params["settle_time"])
     shares["az"] = (unsettled * params["inverse_beta"] * params["hold_gain"]) ** 2 * integrate(freq, frozen) / gain ** 2
 
     # the vcm source resistor through the noise gain
@@ -232,16 +237,21 @@ def reset_grid(low=1.0, high=1e12, per_decade=200):
 
 
 def reset_noise_ratio(params, temp_k, g_end=None, parts=False):
-    """Feedback-reset noise at pd over kT/C of the node, integrated from 1 Hz to 1 THz."""
+    """Feedback-reset noise at pd over kT/C of the node, integrated from 1 Hz to 1 THz.
+
+    The loop is taken as linear at the final taper bias with the reset channel at zero drain-source
+    voltage, and the sources at the loop's input (follower, column source, OTA, vref_rst) as uncorrelated.
+    """
     freq = reset_grid()
     g_end = params["g_end"] if g_end is None else g_end
     z_rd = lag_impedance(freq, params["ota_r_out"], params["c_rd"], params["r_z"], params["c_z"])
     loop = reset_loop_gain(freq, params["ota_gm"], params["g_sf"], params["col_pole"], z_rd)
 
-    # gate-side sources: follower, column source and OTA input noise, referred to pd
+    # gate-side sources: follower and column source, and the OTA input and vref_rst through the follower gain
     error = (white_flicker(freq, params["pixel_white"], params["pixel_corner"], params["pixel_slope"])
              + white_flicker(freq, params["sink_white"], params["sink_corner"], params["sink_slope"])
-             + white_flicker(freq, params["ota_white"], params["ota_corner"], params["ota_slope"]) / params["g_sf"] ** 2)
+             + (white_flicker(freq, params["ota_white"], params["ota_corner"], params["ota_slope"])
+                + white_flicker(freq, params["vref_white"], params["vref_corner"], params["vref_slope"])) / params["g_sf"] ** 2)
 
     # R_z's own noise at rd, divided between its branch and the rest of rd's load
     branch = params["r_z"] + 1 / (2j * np.pi * freq * params["c_z"])

@@ -231,3 +231,40 @@ def test_missing_az_switch_fails():
         readout_noise.az_switches(DRAWN.replace(" az out", " range out").replace(" az_b out", " range out"))
     with pytest.raises(Exception, match="otter_dsamp"):
         readout_noise.az_switches(DRAWN.replace("otter_dsamp", "otter_other"))
+
+
+# readout shares of a chain with one pole
+
+def quiet_chain(**values):
+    params = {"g_sf": 0.8, "amp_gain": 4.0, "hold_gain": 1.0, "inverse_beta": 5.0, "col_pole": 1e15,
+              "amp_high_pass": 1e-9, "amp_pole": 1e15, "hold_pole": 1e15, "gate_gain": 1.2, "gate_pole": 3e4,
+              "gate_r": 0.0, "az_g": 0.0, "c_f": 100e-15, "vcm_r": 0.0, "hold_c": 1e3, "hold_follower_pole": 5e6,
+              "settle_time": 1.0, "bias_lines": []}
+    for name in ("pixel", "sink", "amp", "hold"):
+        params.update({f"{name}_white": 0.0, f"{name}_corner": 0.0, f"{name}_slope": 1.0})
+    params.update(values)
+    return params
+
+
+def test_pixel_white_share_through_ds_and_one_pole():
+    period, pole = 4.15e-6, 2e6
+    shares = column.readout_shares(quiet_chain(pixel_white=1e-16, amp_pole=pole), period, 300.0)
+    expected = 1e-16 * math.pi * pole * (1 - math.exp(-2 * math.pi * pole * period))
+    assert shares["pixel_follower"] == pytest.approx(expected, rel=0.01)
+    assert shares["pixel_flicker"] == pytest.approx(0.0, abs=1e-30)
+
+
+def test_hold_shares_are_counted_once_per_follower_and_capacitor():
+    shares = column.readout_shares(quiet_chain(hold_white=1e-16, hold_c=1e-12), 4.15e-6, 300.0)
+    gain = 0.8 * 4.0
+    assert shares["follower"] == pytest.approx(2 * 1e-16 * 5e6 * (math.pi / 2 - math.atan(1 / 5e6)) / gain ** 2,
+                                               rel=0.005)
+    assert shares["hold_ktc"] == pytest.approx(2 * column.ktc_variance(1e-12, 300.0) / gain ** 2, rel=1e-9)
+
+
+def test_az_switch_leak_on_cf_through_ds():
+    # 4kT g on C_f through |2 sin(pi f T)|^2 gives 2 kT / C_f (1 - exp(-g T / C_f))
+    period, g, c_f = 4.15e-6, 2.7e-9, 100e-15
+    shares = column.readout_shares(quiet_chain(az_g=g, c_f=c_f), period, 300.0)
+    expected = 2 * column.ktc_variance(c_f, 300.0) * (1 - math.exp(-g * period / c_f)) / (0.8 * 4.0) ** 2
+    assert shares["az_switch"] == pytest.approx(expected, rel=0.01)
