@@ -107,6 +107,47 @@ def gain_inl_plot(spec):
     plt.close(figure)
 
 
+def reset_gend_plot(spec):
+    transistor = spec_values(spec, "reset_noise_ratio")
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for index, corner in enumerate(CORNERS):
+        sweep = np.loadtxt(os.path.join(spec, "model", corner, "model_reset_sweep.dat"), skiprows=1)
+        g_end, ratio, design = sweep[:, 0], sweep[:, 1], sweep[:, 2] > 0.5
+        colour = f"C{index}"
+        axis.plot(g_end, ratio, color=colour, label=f"{corner}, model")
+        axis.plot(g_end[design], [transistor[corner]] * int(np.sum(design)), "o", color=colour,
+                  markerfacecolor="none", label=f"{corner}, transistors at the design point")
+    axis.axhline(0.75, color="0.5", linestyle="--", linewidth=0.8)
+    axis.set_xscale("log")
+    axis.set_xlabel("reset channel conductance at the end of the taper (nS)")
+    axis.set_ylabel("feedback over hard reset noise")
+    axis.set_title("Reset-noise ratio against end conductance (limit 0.75)", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "reset_noise_gend.png"), dpi=90)
+    plt.close(figure)
+
+
+def spread_plot(spec):
+    readout = spec_values(spec, "readout_noise")
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for index, corner in enumerate(CORNERS):
+        columns = np.loadtxt(os.path.join(spec, "model", corner, "model_columns.dat"), skiprows=1)
+        noise = columns[:, 1]
+        colour = f"C{index}"
+        axis.hist(noise, bins=60, histtype="step", color=colour, label=f"{corner}, {len(noise)} columns")
+        axis.axvline(np.percentile(noise, 99.9), color=colour, linestyle=":", linewidth=0.9)
+        axis.axvline(readout[corner], color=colour, linestyle="--", linewidth=0.9)
+    axis.set_yscale("log")
+    axis.set_xlabel("readout-chain noise referred to pd (uV rms)")
+    axis.set_ylabel("columns")
+    axis.set_title("Readout noise over columns, model with telegraph noise", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "noise_spread.png"), dpi=90)
+    plt.close(figure)
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__.strip())
@@ -114,6 +155,8 @@ def main():
     frame_plot(spec)
     reset_loop_plot(spec)
     gain_inl_plot(spec)
+    reset_gend_plot(spec)
+    spread_plot(spec)
 
 
 if __name__ == "__main__":
