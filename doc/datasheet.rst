@@ -207,6 +207,55 @@ The column-to-output gain is 3.98 in the high range and 0.999 in the low range, 
 
 The readout-chain noise is referred to pd and covers the pixel follower, the column source, the amplifier, the bias lines, the hold followers, kT/C of both hold capacitors and the part of the az charge that the read does not cancel. It is a .noise estimate at fixed bias, weighted by the double-sampling transfer |2 sin(pi f T)|^2 with T the time from hold_ref opening to hold_sig opening (4.15 us in a 5 us row), and integrated from 1 Hz to 1 GHz, where the last decade holds under 0.2% of the total. ngspice has no periodic noise analysis, so the figure is an estimate. The shares of each group are listed with the results.
 
+Noise model
+-----------
+
+model/column.py is a Python model of the column's noise and gain. The command bench model (benches/model.py) runs the block simulations it needs at each corner, fits the model's parameters to them, and compares the model's readout-chain noise with the transistor estimate, which it computes in the same run from the readout_noise deck.
+
+The block runs are .op, .ac and .noise analyses of the pixel with its column source and 2 pF column load, of the amplifier and hold stage (extracted), of the bias lines vbn and vbp, and of the reset loop at the final taper bias. Each noise density is fitted as S_white (1 + (f_c / f)^n) with the slope n free between 0.5 and 1.5, behind the output pole that shapes it. From these the model takes the follower gain G_sf, the column pole, the amplifier's gain, open-loop gain A0, noise gain and closed-loop pole, the hold pole, the capacitances C_f, C_node and the hold capacitors, and the reset loop's gm, output resistance, R_z, C_z, C_rd and g_end.
+
+The readout-chain noise is the sum of these shares, each referred to pd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - model
+   * - pixel follower, column source
+     - fitted densities through the chain's poles and |2 sin(pi f T)|^2, T = 4.15 us
+   * - column source gate resistor
+     - 4kT R through the gate low-pass and the same transfer
+   * - amplifier
+     - input-referred density through the noise gain, the az high pass and the closed-loop pole
+   * - open az switch
+     - 4kT g of the switch integrated on C_f
+   * - bias lines
+     - each line's fitted density through its own path to out_sig, taken as uncorrelated
+   * - hold followers
+     - their density once each after sampling, not through the double-sampling transfer
+   * - hold capacitors
+     - kT/C of each
+   * - az charge
+     - the noise frozen on the amplifier's input, times the part left unsettled when hold_ref opens
+
+The reset-noise ratio is modelled as the reset channel's noise current 4kT g_end charging C_node, answered by the loop through g_end, so that v_pd = i_n / (j w C_node + g_end (1 + L)), with L = gm Z_rd G_sf through the column pole and Z_rd the OTA's output resistance, C_rd and the lag network. Noise at the follower's gate (follower, column source, OTA input, vref_rst) reaches pd through g_end L, and R_z's own noise through g_end. The loop is taken as linear at the final taper bias and the sources as uncorrelated. The model reads 0.58 to 0.62 against the transistors' 0.57 to 0.60, and falls towards about 0.55 at low g_end, where the channel's own noise is suppressed and the gate noise that the loop copies onto pd is left.
+
+.. figure:: reset_noise_gend.png
+
+   Reset-noise ratio against the end-of-taper conductance, model with the parameters of each corner, and the transistor figure at the design point (model and reset_noise benches, schematic, sign-off run named under Results, drawn by doc/plots.py).
+
+The gain is G = (Cs/Cf) / (1 + (1 + Cs/Cf + Cp/Cf) / A0), with Cp the parasitic capacitance at the amplifier's input. The model gives 3.991 in the high range against the transistors' 3.98, because it leaves out settling and charge injection.
+
+Telegraph noise is modelled at the pixel follower, trap by trap. A trap at depth x_T into the oxide has a time constant tau = tau_0 exp(x_T / lambda), with tau_0 = 0.1 ns and lambda = 0.08 nm, and a threshold step of q / (W L Cox) (1 - x_T / t_ox) (Noise, a chapter of an analog integrated circuits course, sections "One trap" and "How big is one step"; Analog Integrated Circuits Design using the Inversion Coefficient, section 3.3.4). Its Lorentzian goes through the same transfer as the follower. Traps are taken as even in log tau from 10 ns to 100 s and even in energy over 8 kT about the Fermi level. These ranges and the tau_0 and lambda above are the model's assumptions. The trap density is not chosen freely: it is set so that the McWhorter sum of the follower's traps equals its own fitted flicker density (Noise chapter, "Many traps"), so that a column's traps replace its share of flicker noise rather than add to it. This gives 2.0 to 3.6 traps per um2, decade and kT over the corners, close to the 2.4 per um2 and decade that the course counts for a sky130 nfet ("How many traps"), and about 540 traps in the follower's 2.4 um2 with a step of 15 uV.
+
+The spread is drawn over 4096 columns from a fixed seed: each column gets a Poisson count of traps with their time constants, energies and steps, and a column-current offset from the kit's mismatch coefficient, which scales the shares that go as 1/I. The 99.9th percentile of the columns' readout noise is row model_spread.
+
+.. figure:: noise_spread.png
+
+   Readout-chain noise over 4096 model columns at each corner, with the 99.9th percentile (dotted) and the transistor estimate (dashed) (model bench, sign-off run named under Results, drawn by doc/plots.py).
+
+The model agrees with the transistor estimate within 1.5% at every corner (row model_agreement). The largest differences between shares are the bias lines, 4 to 8% low because vbn and vbp come from the same reference leg but are added as uncorrelated, and the amplifier, 3 to 5% high because one closed-loop pole stands in for a steeper roll-off above 3 MHz.
+
 Start-up and priming
 --------------------
 

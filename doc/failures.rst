@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was designed, with its cause and its fix. Figures come from schematic runs of the named bench with `signoff sim`.
+Each entry is a failure met while the column, its model and its sequencer flow were designed, with its cause and its fix. Figures come from schematic runs of the named bench with `signoff sim` unless an entry names another run.
 
 Reset OTA out of headroom when fast, hot and at 3.0 V
 -----------------------------------------------------
@@ -132,3 +132,33 @@ Tighter tolerance stops the co-simulation
 -----------------------------------------
 
 ``make convergence`` ran linearity, row_time and frame at tt and at ss, -40 C and 3.6 V with reltol 1e-4 and 1e-5 on KLU (doc/convergence.rst). Every run at reltol 1e-5 stopped with "time reversal in Icarus Shim VPI", because ngspice's d_cosim cannot step back after a rejected time point that the Icarus side has already passed. The same stop was seen at reltol 1e-6 on the sparse solver. Convergence in the solver's tolerance is therefore shown only for the held-node spread of the scratch runs above (0.10 mV on KLU at reltol 1e-4), and the transient figures themselves remain to be shown converged by another route, such as a smaller maximum time step.
+
+Model bench shadowed the model package
+--------------------------------------
+
+benches/model.py shares its name with the model package, so ``from model import column`` imported the bench itself. The script now takes its own folder off the import path and loads the sibling benches by file.
+
+Model shares integrated on the noise grid
+-----------------------------------------
+
+The first model read the double-sampling integrals about 8% high, because it integrated on the .noise run's 20 points per decade, which cannot follow |2 sin(pi f T)|^2. It now resamples on a linear grid of 1/(40 T) steps above 10 kHz, as readout_noise does.
+
+Bias lines without their own pole
+---------------------------------
+
+The first model gave a bias share of 91 uV against the transistors' 55 uV, because the fitted densities of vbn and vbp had no pole of their own and carried their white noise far above the lines' filters. Each line's output pole is now fitted too.
+
+Hold follower flicker steeper than 1/f
+--------------------------------------
+
+The hold followers' flicker falls as 1/f^1.15, and a plain 1/f fit missed it. Every fit now takes the slope as a free parameter between 0.5 and 1.5.
+
+Follower fault below the kit's minimum
+--------------------------------------
+
+The planted follower fault was first drawn at 0.15 um by 0.34 um, which moves readout_noise above 300 uV at every corner (343, 307 and 368 uV) but lies below the kit's minimum for sg13_hv_nmos (0.30 um by 0.45 um), so no drawn cell could carry it. At the kit's minimum the readout noise reads 259 uV at ff_hot and the reset-noise ratio 0.94, so the fault is drawn there and judged on the reset-noise row.
+
+Slack read as zero
+------------------
+
+The flow script first formatted OpenROAD's worst slack in ns and printed 0.0000, because sta::worst_slack_cmd returns seconds. It now parses report_worst_slack -digits 4, and tests/test_flow.py checks the sign and the unit.

@@ -27,11 +27,15 @@ OTTER-Column is a low-noise pixel column readout IP for IHP SG13G2. One 3T photo
 | `make test` | pytest, the rule check, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws otter_dsamp with layout/otter_dsamp.py into build/gds/ |
 | `make rules` | the project's own check of LU.b and the wide-metal spacing rules on the drawn GDS |
+| `make logic` | the sequencer's self-checking testbench and its reset test in Icarus, into build/logic/ |
+| `make flow` | places and routes the sequencer with the PDK's stock OpenROAD flow into build/flow/ and prints its slack and violations (`make flow-png` redraws doc/otter_seq_layout.png) |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the specified ranges, written to doc/crossings.rst |
 | `make convergence` | outside CI: the transient benches at reltol 1e-4 and 1e-5, written to doc/convergence.rst |
+| `python3 doc/results.py CLONE/build/signoff --commit HASH --date DATE --ci-seconds N` | writes the results tables of this README and of doc/results.rst from a clean clone's sign-off run |
+| `python3 doc/plots.py CLONE/build/signoff/otter_column/spec` | draws the datasheet's plots from the same run |
 | `bash .ci/run` | installs what the tests need and runs `make test`; CI calls it |
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout with the kit's PCells, Magic and Netgen (which signoff uses for LVS and extraction), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy, pytest and the klayout module (and matplotlib for doc/plots.py, which draws the datasheet plots from a sign-off run). `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and its ihp-sg13g2 platform, KLayout with the kit's PCells, Magic and Netgen (which signoff uses for LVS and extraction), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy, pytest and the klayout module (and matplotlib for doc/plots.py, which draws the datasheet plots from a sign-off run). `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
 ## Contents
 
@@ -40,12 +44,14 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | cells/ | one leaf block a file, hand-written SPICE with the reason for each size beside the device |
 | top/ | the column netlist otter_column |
 | rtl/ | the sequencer otter_seq |
+| tb/ | its self-checking testbench and its reset test |
+| flow/ | the script, configuration and constraints that place and route the sequencer |
 | benches/ | ngspice decks, one per sign-off figure, and their post scripts |
 | layout/ | the drawing script of otter_dsamp, its picture script and the own rule check |
 | crossings/ | configuration and scripts of the crossing and convergence runs outside CI |
-| model/ | measurement code (noise integration, reset channel charge, loop gain, INL, held reads, power) |
+| model/ | the Python noise and gain model (column.py), measurement code (noise integration, reset channel charge, loop gain, INL, held reads, power) and the Icarus runner |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | pytest, test circuits in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet, design review, design failures, layout, crossings and convergence reports |
+| doc/ | datasheet, design review, design failures, layout, crossings and convergence reports, the results and plot scripts |
 
-The datasheet (doc/datasheet.rst) gives pins, timing, the valid window and the priming rules. doc/design_review.rst keeps the review of the plan and what covers each finding, and doc/failures.rst the failures met while designing.
+The datasheet (doc/datasheet.rst) gives pins, timing, the valid window, the noise model, the layout and the priming rules. doc/design_review.rst keeps the review of the plan and what covers each finding, and doc/failures.rst the failures met while designing.
