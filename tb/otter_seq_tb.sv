@@ -29,7 +29,6 @@ module otter_seq_tb;
     int   cycle = 0;
     logic long_row = 1'b0;
     logic high_range = 1'b0;
-    logic range_known = 1'b0;
     logic valid_level = 1'b0;
 
     // a 5 us row cycle moved to its place in the current row
@@ -70,13 +69,6 @@ module otter_seq_tb;
         return value;
     endfunction
 
-    // range_hi is not given by the datasheet between rst_n and the first row
-    function automatic logic [Outputs-1:0] compared();
-        logic [Outputs-1:0] mask = '1;
-        mask[6] = range_known;
-        return mask;
-    endfunction
-
     // stimulus bins
     int rows [2][2][2];
     int withdrawn [2];
@@ -89,7 +81,7 @@ module otter_seq_tb;
     task automatic model_reset();
         in_row = 1'b0;
         valid_level = 1'b0;
-        range_known = 1'b0;
+        high_range = 1'b0;
     endtask
 
     task automatic model_clock();
@@ -107,7 +99,6 @@ module otter_seq_tb;
             cycle = 0;
             long_row = row_long;
             high_range = range;
-            range_known = 1'b1;
         end else begin
             if (in_row)
                 withdrawn[long_row]++;
@@ -144,11 +135,10 @@ module otter_seq_tb;
     int failures = 0;
 
     always @(posedge clk) begin
-        logic [Outputs-1:0] want, mask;
+        logic [Outputs-1:0] want;
         string where;
         #(Sample);
         want = expected();
-        mask = compared();
         if (!rst_n)
             where = "in reset";
         else if (in_row)
@@ -156,7 +146,7 @@ module otter_seq_tb;
         else
             where = "idle";
         for (int i = 0; i < Outputs; i++) begin
-            if (mask[i] && seen[i] !== want[i]) begin
+            if (seen[i] !== want[i]) begin
                 failures++;
                 if (failures <= Shown)
                     $display("mismatch at cycle %0d (%s): %s expected %b seen %b", cycles, where, names[i],
