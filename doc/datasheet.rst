@@ -3,7 +3,7 @@ OTTER-Column datasheet
 
 OTTER-Column is one column of a low-light image sensor on IHP SG13G2. A 3T photodiode pixel is reset by a feedback loop through its column and a five-transistor reset OTA, and its reset gate is tapered so that the loop suppresses the reset noise before the switch opens. A switched-capacitor double-sampling amplifier with gains of 4 and 1 forms reset minus signal, and a hold stage presents it to an external ADC as the held differential voltage out_ref minus out_sig. A SystemVerilog sequencer times each row, and level shifters turn its 1.2 V phases into switch clocks at the analog supply. Every analog device is sg13_hv and every capacitor is cap_cmim.
 
-Every specified figure is listed under Results with its limit, corners, source (model, schematic or extracted layout) and the run that made it.
+Every specified figure is listed under Results with its limit, corners, source (model, schematic or extracted layout) and the run that made it. The figures in the text come from the same sign-off run unless they name another, and they are simulations of the schematic with the drawn amplifier extracted unless they say otherwise.
 
 Operating conditions
 --------------------
@@ -181,7 +181,7 @@ The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5
 
 .. figure:: frame_tt.png
 
-   Whole-column read at tt with the sequencer in co-simulation (frame bench, schematic with the extracted amplifier, sign-off run of commit 8eb88df, drawn by doc/plots.py). The held difference is drawn in colour where valid is high.
+   Whole-column read at tt with the sequencer in co-simulation (frame bench, schematic with the extracted amplifier, sign-off run named under Results, drawn by doc/plots.py). The held difference is drawn in colour where valid is high.
 
 Reset loop
 ----------
@@ -190,7 +190,7 @@ During the reset the loop runs from pd through the pixel follower to col, throug
 
 .. figure:: reset_loop_taper.png
 
-   Phase margin of the reset loop with the reset gate stepped from vdda to vtaper (reset_loop bench, schematic, sign-off run of commit 8eb88df, drawn by doc/plots.py).
+   Phase margin of the reset loop with the reset gate stepped from vdda to vtaper (reset_loop bench, schematic, sign-off run named under Results, drawn by doc/plots.py).
 
 Readout chain
 -------------
@@ -205,7 +205,7 @@ The column-to-output gain is 3.98 in the high range and 0.999 in the low range, 
 
    Low-range read against exposure and its deviation from the best-fit line, at every corner (linearity bench, schematic with the extracted amplifier, sign-off run named under Results, drawn by doc/plots.py). The legend gives each corner's gain from the gain bench of the same run.
 
-The readout-chain noise is referred to pd and covers the pixel follower, the column source, the amplifier, the bias lines, the hold followers, kT/C of both hold capacitors and the part of the az charge that the read does not cancel. It is a .noise estimate at fixed bias, weighted by the double-sampling transfer |2 sin(pi f T)|^2 with T the time from hold_ref opening to hold_sig opening (4.15 us in a 5 us row), and integrated from 1 Hz to 1 GHz, where the last decade holds under 0.2% of the total. ngspice has no periodic noise analysis, so the figure is an estimate. The shares of each group are listed with the results.
+The readout-chain noise is referred to pd and covers the pixel follower, the column source, the amplifier, the bias lines, the hold followers, kT/C of both hold capacitors and the part of the az charge that the read does not cancel. It is a .noise estimate at fixed bias, weighted by the double-sampling transfer ``|2 sin(pi f T)|^2`` with T the time from hold_ref opening to hold_sig opening (4.15 us in a 5 us row), and integrated from 1 Hz to 1 GHz, where the last decade holds under 0.2% of the total. ngspice has no periodic noise analysis, so the figure is an estimate. The shares of each group are listed with the results.
 
 Noise model
 -----------
@@ -222,7 +222,7 @@ The readout-chain noise is the sum of these shares, each referred to pd:
    * - share
      - model
    * - pixel follower, column source
-     - fitted densities through the chain's poles and |2 sin(pi f T)|^2, T = 4.15 us
+     - fitted densities through the chain's poles and ``|2 sin(pi f T)|^2``, T = 4.15 us
    * - column source gate resistor
      - 4kT R through the gate low-pass and the same transfer
    * - amplifier
@@ -311,3 +311,44 @@ Results
 -------
 
 .. include:: results.rst
+
+Open rows
+---------
+
+Four rows are missed in the run named under Results and are listed in signoff/pending with their reasons. row_time and startup_second_row each have three or more repair attempts recorded in doc/failures.rst. row_time_ss_high_supply and two_pixel_dark_shift share row_time's cause, the reset loop's lag hold, and have had no attempt of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - cause
+   * - row_time
+     - 2 mV
+     - 2.18 mV
+     - 3.31 mV
+     - 1.14 mV
+     - the reset does not settle within the 2.8 us of taper and dwell of a 5 us row
+   * - row_time_ss_high_supply
+     - 2 mV
+     -
+     - 3.92 mV at 3.6 V
+     -
+     - as row_time
+   * - startup_second_row
+     - 2 mV
+     - 8.2 mV
+     - 21.4 mV
+     - 1.86 mV
+     - the lag node reaches the first reset 8 to 63 mV below its settled level
+   * - two_pixel_dark_shift
+     - 2 mV
+     - 4.05 mV
+     - 5.38 mV
+     - 2.75 mV
+     - the held C_z carries the other pixel's reset level into a 5 us row
+
+Until these rows are met, the first five rows after rst_n and the first read of every pixel after a change of row_long must be discarded (Start-up and priming), and a read in a 5 us row can differ from the same read in a 50 us row by up to 3.9 mV at the output in the low range.

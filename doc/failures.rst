@@ -141,7 +141,7 @@ benches/model.py shares its name with the model package, so ``from model import 
 Model shares integrated on the noise grid
 -----------------------------------------
 
-The first model read the double-sampling integrals about 8% high, because it integrated on the .noise run's 20 points per decade, which cannot follow |2 sin(pi f T)|^2. It now resamples on a linear grid of 1/(40 T) steps above 10 kHz, as readout_noise does.
+The first model read the double-sampling integrals about 8% high, because it integrated on the .noise run's 20 points per decade, which cannot follow ``|2 sin(pi f T)|^2``. It now resamples on a linear grid of 1/(40 T) steps above 10 kHz, as readout_noise does.
 
 Bias lines without their own pole
 ---------------------------------

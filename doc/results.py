@@ -47,6 +47,8 @@ FURTHER = [
     ("model readout noise / transistor estimate, uV", "model", ("model_uv", "transistor_uv"), "{:.1f}"),
     ("model reset-noise ratio", "model", ("reset_ratio",), "{:.3f}"),
     ("model high-range gain error, %", "model", ("gain_error_pct",), "{:.2f}"),
+    ("model column noise, median / 99.9th percentile, uV", "model", ("column_noise_median_uv", "column_noise_p999_uv"), "{:.1f}"),
+    ("telegraph traps in the pixel follower / step of one trap, uV", "model", ("traps_per_column", "trap_step_uv"), "{:.1f}"),
     ("row time, high range at the output, mV", "row_time", ("dark_shift_high_mv",), "{:.2f}"),
     ("largest drift of a held read in its valid window, mV", "row_time", ("drift_mv",), "{:.3f}"),
     ("lowest col during a read, V", "frame", ("col_min_v",), "{:.3f}"),
@@ -56,6 +58,15 @@ FURTHER = [
     ("vtaper against taper_raw at the end of the taper, mV", "frame", ("vtaper_error_mv",), "{:.1f}"),
     ("power at the corner, uW", "frame", ("power_uw",), "{:.0f}"),
     ("pixel swing of the brightest exposure, V", "linearity", ("pd_swing_v",), "{:.3f}"),
+]
+# figures of the benches that no analog corner bears on, run once
+ONCE = [
+    ("setup slack at the slow / fast Liberty corner, ns", "sequencer_flow", ("setup_slack_slow_ns", "setup_slack_fast_ns"), "{:.3f}"),
+    ("hold slack at the slow / fast Liberty corner, ns", "sequencer_flow", ("hold_slack_slow_ns", "hold_slack_fast_ns"), "{:.3f}"),
+    ("router DRC / antenna violations", "sequencer_flow", ("drc_violations", "antenna_violations"), "{:.0f}"),
+    ("standard cells / their area, um2", "sequencer_flow", ("cells", "cell_area_um2"), "{:.0f}"),
+    ("output mismatches against the reference model", "sequencer_bench", ("failures",), "{:.0f}"),
+    ("unknown outputs after reset", "sequencer_reset", ("unknowns",), "{:.0f}"),
 ]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
@@ -199,27 +210,28 @@ def results_rows(build):
     return rows, verdicts
 
 
+def printed(spec_folder, bench, corner, names, fmt):
+    found = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = os.path.join(spec_folder, bench, corner, log)
+        if os.path.isfile(path):
+            with open(path, errors="replace") as handle:
+                for line in handle:
+                    match = FIGURE_LINE.match(line)
+                    if match:
+                        found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ResultsError(f"{bench} at {corner} printed no {', '.join(missing)}")
+    return " / ".join(fmt.format(found[name]) for name in names)
+
+
 def further_figures(build):
     spec_folder = os.path.join(build, "otter_column", "spec")
-    table = []
-    for label, bench, names, fmt in FURTHER:
-        cells = []
-        for corner in CORNERS:
-            found = {}
-            for log in ("run.log", "post.log", "command.log"):
-                path = os.path.join(spec_folder, bench, corner, log)
-                if os.path.isfile(path):
-                    with open(path, errors="replace") as handle:
-                        for line in handle:
-                            match = FIGURE_LINE.match(line)
-                            if match:
-                                found[match.group(1)] = float(match.group(2))
-            missing = [name for name in names if name not in found]
-            if missing:
-                raise ResultsError(f"{bench} at {corner} printed no {', '.join(missing)}")
-            cells.append(" / ".join(fmt.format(found[name]) for name in names))
-        table.append((f"{label} ({bench})", cells))
-    return table
+    table = [(f"{label} ({bench})", [printed(spec_folder, bench, corner, names, fmt) for corner in CORNERS])
+             for label, bench, names, fmt in FURTHER]
+    once = [(f"{label} ({bench})", printed(spec_folder, bench, "tt", names, fmt)) for label, bench, names, fmt in ONCE]
+    return table, once
 
 
 def rst_table(header, body, widths):
@@ -243,7 +255,11 @@ def write_rst(rows, further, run):
         "",
         "The same run printed these figures, which have no row of their own.",
         "",
-        rst_table(["figure (bench)", "tt", "ss_cold", "ff_hot"], [[label] + cells for label, cells in further], [46, 18, 18, 18]),
+        rst_table(["figure (bench)", "tt", "ss_cold", "ff_hot"], [[label] + cells for label, cells in further[0]], [46, 18, 18, 18]),
+        "",
+        "The sequencer's benches run once, with no analog corner.",
+        "",
+        rst_table(["figure (bench)", "value"], [[label, value] for label, value in further[1]], [70, 30]),
         "",
     ]
     with open(os.path.join(ROOT, "doc", "results.rst"), "w") as handle:
@@ -268,8 +284,15 @@ def markdown_section(rows, further, run, verdicts, ci_seconds):
     out.append("")
     out.append("| figure (bench) | tt | ss_cold | ff_hot |")
     out.append("|---|---|---|---|")
-    for label, cells in further:
+    for label, cells in further[0]:
         out.append("| " + " | ".join([cell(label)] + cells) + " |")
+    out.append("")
+    out.append("The sequencer's benches run once, with no analog corner.")
+    out.append("")
+    out.append("| figure (bench) | value |")
+    out.append("|---|---|")
+    for label, value in further[1]:
+        out.append(f"| {cell(label)} | {value} |")
     out.append("")
     out.append(f"`.ci/run` took {ci_seconds} s on 8 cores.")
     out.append("")
