@@ -27,7 +27,8 @@ build/gds/otter_dsamp.gds: layout/otter_dsamp.py
 
 # doc/otter_dsamp_layout.png is committed; remake it after a layout change
 layout-png: layout
-	$(KLAYOUT) -r layout/otter_dsamp_png.py
+	$(KLAYOUT) -rd gds=build/gds/otter_dsamp.gds -rd png=doc/otter_dsamp_layout.png -rd size=640x800 -rd text=true \
+		-r layout/layout_png.py
 
 # sequencer place and route in build/flow
 flow:
@@ -35,7 +36,8 @@ flow:
 
 # doc/otter_seq_layout.png is committed and is remade after a flow change
 flow-png: flow
-	$(KLAYOUT) -r flow/layout_png.py
+	$(KLAYOUT) -rd gds=build/flow/results/ihp-sg13g2/otter_seq/base/6_final.gds -rd png=doc/otter_seq_layout.png \
+		-rd size=600x600 -rd text=false -r layout/layout_png.py
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/otter_dsamp.gds

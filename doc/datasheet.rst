@@ -274,13 +274,13 @@ The double-sampling amplifier otter_dsamp is drawn by layout/otter_dsamp.py, pas
 
 .. figure:: otter_dsamp_layout.png
 
-   otter_dsamp, 137.5 um by 200.0 um (build/gds/otter_dsamp.gds from ``make layout``, drawn by layout/otter_dsamp_png.py).
+   otter_dsamp, 137.5 um by 200.0 um (build/gds/otter_dsamp.gds from ``make layout``, drawn by layout/layout_png.py).
 
 The sequencer is placed and routed by the PDK's stock OpenROAD flow (flow/run.py, ``make flow``) from rtl/otter_seq.sv, synthesised by Yosys with read_slang. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once, with a 5% derate (early 0.95, late 1.05) and a 50 ns clock. The inputs arrive up to 20 ns after the clock edge, and every phase must leave the block within 5 ns of the edge so that the kit buffers and level shifters keep the order of the cycles. The slack is then taken again with each corner's Liberty loaded alone, and the violations are the detailed router's DRC count plus the nets that fail the antenna check. The flow's ``make lvs`` fails as installed and is not run. The PDK's KLayout deck, run once outside CI with ``make drc`` of the flow, reports only the whole-die density rules on the 140 um by 140 um die, because the block has no fill of its own. Density is left to the chip's fill.
 
 .. figure:: otter_seq_layout.png
 
-   otter_seq routed in a 140 um by 140 um die (``make flow``, drawn by flow/layout_png.py).
+   otter_seq routed in a 140 um by 140 um die (``make flow``, drawn by layout/layout_png.py).
 
 Verification
 ------------

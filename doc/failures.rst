@@ -48,7 +48,7 @@ The first drawing of otter_dsamp passed DRC and LVS, but its extraction held 28.
 KLayout exits with 0 on SystemExit
 ----------------------------------
 
-Under `klayout -zz -r`, a script that raises SystemExit with a message ends with exit status 0 and prints nothing, so make took a failed layout run for a good one and left the old GDS in place. layout/otter_dsamp.py and layout/otter_dsamp_png.py raise RuntimeError instead, which KLayout reports with exit status 1.
+Under `klayout -zz -r`, a script that raises SystemExit with a message ends with exit status 0 and prints nothing, so make took a failed layout run for a good one and left the old GDS in place. layout/otter_dsamp.py and layout/layout_png.py raise RuntimeError instead, which KLayout reports with exit status 1.
 
 Loop bench with undrawn neighbours
 ----------------------------------

@@ -1,7 +1,7 @@
 Layout of otter_dsamp
 =====================
 
-The double-sampling amplifier is drawn by layout/otter_dsamp.py, a KLayout script that places the PDK's PCells (nmosHV, pmosHV and cmim from the SG13_dev library) one at a time and draws every tie, well, contact, via and wire itself. `make layout` writes build/gds/otter_dsamp.gds, which is never committed. `make layout-png` redraws doc/otter_dsamp_layout.png from that GDS with layout/otter_dsamp_png.py.
+The double-sampling amplifier is drawn by layout/otter_dsamp.py, a KLayout script that places the PDK's PCells (nmosHV, pmosHV and cmim from the SG13_dev library) one at a time and draws every tie, well, contact, via and wire itself. `make layout` writes build/gds/otter_dsamp.gds, which is never committed. `make layout-png` redraws doc/otter_dsamp_layout.png from that GDS with layout/layout_png.py.
 
 .. image:: otter_dsamp_layout.png
 
