@@ -195,7 +195,7 @@ During the reset the loop runs from pd through the pixel follower to col, throug
 Readout chain
 -------------
 
-The column line drives the double-sampling amplifier through its sampling capacitor Cs of 400 fF, four 100 fF cap_cmim units. The amplifier is a folded cascode with a pMOS input pair (40 um by 1 um, 16 uA tail), a cascoded pMOS mirror and 0.5 pF of load at out. In the high range one 100 fF unit is in feedback and the gain from col to out is 4. In the low range the range switches add the other three units and the gain is 1. range_hi is taken when a row starts and must not change the switches inside a row.
+The column line drives the double-sampling amplifier through its sampling capacitor Cs of 400 fF, four 100 fF cap_cmim units. The amplifier is a folded cascode with a pMOS input pair (40 um by 1 um, 16 uA tail), a cascoded pMOS mirror and 0.5 pF of load at out. In the high range one 100 fF unit is in feedback and the gain from col to out is 4. In the low range the range switches add the other three units and the gain is 1. range_hi changes only when a row starts.
 
 While az is closed the amplifier sits in unity feedback at vcm and Cs samples the column's signal level. hold_ref tracks out and opens with the az charge on it. The pixel is then reset, out moves by the gain times the column's step from its signal level to its reset level, and hold_sig opens on that level. The held difference out_ref minus out_sig is therefore the gain times the column's change, free of the amplifier's offset and of the charge that az leaves on its input. Each hold capacitor is 1 pF and is read through a pMOS source follower (6 uA) into 1 pF of ADC load.
 
@@ -263,7 +263,7 @@ The final taper bias is made by a replica of the pixel's reset channel that carr
 
 lag_en is low while rst_n is asserted, so the reset OTA's lag capacitor C_z is isolated from rd, which sits at the OTA's upper rail between resets. Through the same power-up window otter_bias drives the lag node to the replica loop's pd level plus 11 to 18 mV, which is where the resets leave it, and C_z then holds that level until the first reset. Between resets and while the sequencer is idle, C_z holds the level of the last reset.
 
-The first five rows after rst_n are priming rows and must be discarded. In the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver), the lag node reaches the first reset 26 mV (tt), 63 mV (ss_cold) and 8 mV (ff_hot) below the level that the resets settle to, and the reads come within 2 mV of the settled read (the mean of rows 9 to 12) from row 4 at tt, row 6 at ss_cold and row 2 at ff_hot. The second row lies 8.2, 21.4 and 1.9 mV from it, so the specified 2 mV at the second row is not met (listed in signoff/pending). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run.
+The first five rows after rst_n are priming rows and must be discarded. In the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver), the lag node reaches the first reset 26 mV (tt), 63 mV (ss_cold) and 8 mV (ff_hot) below the level that the resets settle to, and the reads come within 2 mV of the settled read (the mean of rows 9 to 12) from row 4 at tt, row 6 at ss_cold and row 2 at ff_hot. The second row lies 8.2, 21.4 and 1.9 mV from it, so the project row startup_second_row (2 mV at the second row) is not met and is listed in signoff/pending. The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run.
 
 After a change of row_long, every pixel still holds a reset made at the old row length. The first read of every pixel of the sensor after such a change is therefore a priming read and must be discarded, not only the first row.
 
