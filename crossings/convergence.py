@@ -1,86 +1,222 @@
-"""Run the transient benches at two solver tolerances and write doc/convergence.rst."""
+"""Show the transient figures converged in the solver's tolerance and write doc/convergence.rst."""
 
+import concurrent.futures
+import glob
+import os
 import re
+import shutil
 import subprocess
 import sys
+import tomllib
 
 CONFIG = "signoff/otter_column.toml"
 REPORT = "doc/convergence.rst"
-BENCHES = ["linearity", "row_time", "frame"]
+WORK = "build/convergence"
+BENCHES = ["row_time", "linearity", "frame"]
 TOLERANCES = ["1e-4", "1e-5"]
 
-# corner, supply override; ss at 3.6 V and -40 C is where a floating hold node wandered most
-POINTS = [("tt", None), ("ss_cold", "3.6")]
+# ss at 3.6 V and -40 C is where a floating hold node wandered most
+POINTS = [("tt", "3.3"), ("ss_cold", "3.6")]
 
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+# tightest max that a row of the limits file sets at each point
+LIMITS = {
+    "linearity.inl_pct": {"tt": 1.0, "ss_cold": 1.0},
+    "row_time.dark_shift_mv": {"tt": 2.0, "ss_cold": 2.0},
+    "frame.read_error_pct": {"tt": 3.0, "ss_cold": 5.0},
+    "frame.power_uw": {"tt": 300.0},
+}
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.MULTILINE)
+FAILURE = re.compile(r"^Error|Timestep too small|time reversal|simulation\(s\) aborted", re.MULTILINE)
 
 
-def start(corner, supply, reltol):
-    name = f"{corner}_{supply or 'nominal'}_{reltol}"
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "-j", "2",
-               "-D", f"reltol={reltol}", "--out", f"build/convergence/{name}"]
-    if supply:
-        command += ["--at", f"vdd={supply}"]
-    return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+class RunError(Exception):
+    pass
 
 
-def collect(process, supply):
-    output = process.communicate()[0]
-    figures = {}
+def run(command, log, folder=".", env=None):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env)
+    with open(log, "a") as handle:
+        handle.write(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}\n")
+    return result
 
-    # only the runs at the point asked for, not those of rows with a supply of their own
-    for line in output.splitlines():
-        for bench in BENCHES:
-            if line.startswith(bench + " ") and ":" in line:
-                label = line.split(":", 1)[0]
-                if ("vdd=" in label) != bool(supply):
-                    continue
-                figures[bench] = dict((key, float(value)) for key, value in FIGURE.findall(line.split(":", 1)[1]))
-    return process.returncode, figures
+
+def signoff_figures(bench, corner, supply):
+    out = f"{WORK}/{corner}/{bench}/signoff"
+    result = run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"vdd={supply}", "--samples", "0",
+                  "-j", "1", "-D", "reltol=1e-4", "--out", out], f"{WORK}/{corner}/{bench}/signoff.log")
+    label = f"{bench} {corner} vdd={supply}:"
+    for line in result.stdout.splitlines():
+        if line.startswith(label):
+            figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line[len(label):]))
+            return {name: float(value) for name, value in figures.items()}, f"{out}/spec/{bench}/{corner}_vdd_{supply}"
+    raise RunError(f"signoff sim printed no figures for {label} (exit {result.returncode})")
+
+
+def simulate(deck, source, folder, post):
+    """Run a deck in the folder of a signoff sim run and its post script, and return the figures."""
+    os.makedirs(folder, exist_ok=True)
+    for name in ["cells.spice", *map(os.path.basename, glob.glob(f"{source}/cosim*"))]:
+        shutil.copy(os.path.join(source, name), folder)
+    with open(f"{folder}/run.sp", "w") as handle:
+        handle.write(deck)
+    log = f"{folder}/convergence.log"
+    spice_init = os.path.abspath(os.path.join(source, "..", "..", "..", "spice"))
+    result = run(["ngspice", "-b", "run.sp"], log, folder, {**os.environ, "SPICE_USERINIT_DIR": spice_init})
+    if result.returncode or FAILURE.search(result.stdout + result.stderr):
+        raise RunError(f"ngspice failed in {folder}")
+    output = result.stdout
+    if post:
+        result = run(["bash", "-e", "-o", "pipefail", "-c", post], log, env={**os.environ, "SIGNOFF_DIR": folder})
+        if result.returncode:
+            raise RunError(f"{post} failed in {folder}")
+        output += result.stdout
+    return {name: float(value) for name, value in FIGURE.findall(output)}
+
+
+def recorded_edges(vcd):
+    """Edges of each logic output, from an eprvcd file."""
+    with open(vcd) as handle:
+        text = handle.read()
+    number, unit = re.search(r"\$timescale\s+(\d+)\s*(\w+)", text).groups()
+    scale = int(number) * {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9}[unit]
+    codes = dict(re.findall(r"\$var wire 1 (\S+) (\w+) \$end", text))
+    edges = {name: [] for name in codes.values()}
+    time = 0.0
+    for token in text.split("$enddefinitions $end", 1)[1].split():
+        if token.startswith("#"):
+            time = int(token[1:]) * scale
+        elif token[1:] in codes:
+            if token[0] not in "01":
+                raise RunError(f"{vcd}: {codes[token[1:]]} is {token[0]} at {time:g} s")
+            edges[codes[token[1:]]].append((time, int(token[0])))
+    return edges
+
+
+def replay_deck(deck, edges, reltol):
+    """The sign-off deck with the sequencer and its bridges replaced by PWL sources at the bridge outputs."""
+    lines = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:1] in (["aseq_in"], ["aseq"]) or re.match(r"\.model (otter_seq|to_logic|to_analog) ", line):
+            continue
+        if words[:1] == ["aseq_out"]:
+            logic, analog = (group.split() for group in re.findall(r"\[([^\]]*)\]", line))
+            for digital, node in zip(logic, analog):
+                # the dac_bridge ramps linearly over its 1 ns t_rise and t_fall from each recorded edge
+                points, level = ["0 0"], 0
+                for time, value in edges[digital]:
+                    if value != level:
+                        points.append(f"{time:.12g} {{{level}*vdd_logic}} {time + 1e-9:.12g} {{{value}*vdd_logic}}")
+                        level = value
+                lines.append(f"vreplay_{node} {node} 0 pwl({' '.join(points)})")
+            continue
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if "vreplay_" not in text or "aseq" in text or "reltol=1e-4 " not in text:
+        raise RunError("deck does not hold the sequencer block or the sign-off reltol")
+    return text.replace("reltol=1e-4 ", f"reltol={reltol} ")
+
+
+def point_figures(bench, corner, supply, post):
+    """Figures of one bench at one point: co-simulated at 1e-4, then replayed at each tolerance."""
+    results = {}
+    os.makedirs(f"{WORK}/{corner}/{bench}", exist_ok=True)
+    try:
+        results["signoff"], source = signoff_figures(bench, corner, supply)
+        with open(f"{source}/run.sp") as handle:
+            deck = handle.read()
+
+        # rerun the sign-off deck with a record of the sequencer's outputs
+        tran = re.search(r"^tran .*$", deck, re.MULTILINE)
+        outputs = re.search(r"^aseq \[[^\]]*\]\s*\[([^\]]*)\]", deck, re.MULTILINE)
+        if not tran or not outputs:
+            raise RunError(f"no tran line or sequencer in {source}/run.sp")
+        outputs = outputs.group(1)
+        recording = deck[:tran.end()] + f"\neprvcd {outputs} > sequence.vcd" + deck[tran.end():]
+        folder = f"{WORK}/{corner}/{bench}/recorded"
+        recorded = simulate(recording, source, folder, post)
+        for name, value in results["signoff"].items():
+            if abs(recorded.get(name, float("nan")) - value) > 1e-4 * abs(value) + 1e-12:
+                raise RunError(f"{bench}.{name}: the recorded run gives {recorded.get(name)}, signoff sim {value}")
+        edges = recorded_edges(f"{folder}/sequence.vcd")
+
+        for reltol in TOLERANCES:
+            results[reltol] = simulate(replay_deck(deck, edges, reltol), source,
+                                       f"{WORK}/{corner}/{bench}/replay_{reltol}", post)
+    except (RunError, OSError) as error:
+        results["error"] = f"{corner}, {bench}: {error}"
+    print(corner, bench, results.get("error", "done"), flush=True)
+    return results
+
+
+def number(value, digits=5):
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+def table(out, corner, supply, results):
+    title = f"{corner} at {supply} V"
+    out.write(f"{title}\n{'-' * len(title)}\n\n.. list-table::\n   :header-rows: 1\n\n")
+    columns = ["figure", "co-simulated, 1e-4", "replayed, 1e-4", "replayed, 1e-5", "replay error", "change",
+               "limit", "margin", "converged"]
+    out.write("   * - " + "\n     - ".join(columns) + "\n")
+    for bench in ["linearity", "row_time", "frame"]:
+        signoff, replay, tight = (results[bench].get(key, {}) for key in ["signoff", *TOLERANCES])
+        for name in dict.fromkeys([*signoff, *replay, *tight]):
+            values = signoff.get(name), replay.get(name), tight.get(name)
+            error = None if None in values[:2] else values[1] - values[0]
+            change = None if None in values[1:] else values[2] - values[1]
+            limit = LIMITS.get(f"{bench}.{name}", {}).get(corner)
+            margin = None if limit is None or values[0] is None else limit - values[0]
+            verdict = ""
+            if margin is not None:
+                verdict = "no result" if change is None else "yes" if abs(change) < abs(margin) / 10 else "no"
+            cells = [f"{bench}.{name}", *map(number, values), number(error, 3), number(change, 3),
+                     number(limit), number(margin, 3), verdict]
+            out.write("   * - " + "\n     - ".join(cells) + "\n")
+    out.write("\n")
 
 
 def main():
-    # every point and tolerance at once, two cores each
-    processes = {(corner, supply, reltol): start(corner, supply, reltol)
-                 for corner, supply in POINTS for reltol in TOLERANCES}
-    results = {}
-    for key, process in processes.items():
-        results[key] = collect(process, key[1])
-        print(*key, results[key][0], flush=True)
+    with open(CONFIG, "rb") as handle:
+        posts = {bench["name"]: bench.get("post") for bench in tomllib.load(handle)["bench"]}
+    os.makedirs(WORK, exist_ok=True)
+
+    # one bench at one point per worker, two workers, longest bench first
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {(corner, bench): pool.submit(point_figures, bench, corner, supply, posts[bench])
+                for bench in BENCHES for corner, supply in POINTS}
+        results = {key: job.result() for key, job in jobs.items()}
+    errors = [result["error"] for result in results.values() if "error" in result]
 
     with open(REPORT, "w") as out:
         out.write("Solver convergence of the transient figures\n"
-                  "============================================\n\n")
-        out.write("This file is written by crossings/convergence.py (``make convergence``). Each transient bench "
-                  "ran with ``signoff sim`` at the sign-off tolerance (reltol 1e-4) and ten times tighter "
-                  "(reltol 1e-5), with mismatch samples left out. A figure counts as converged where it moves by "
-                  "less than a tenth of its margin to the limit. All runs simulate the schematic, with any drawn "
-                  "block extracted.\n\n")
+                  "============================================\n\n"
+                  "This file is generated by crossings/convergence.py (``make convergence``) and is not edited by "
+                  "hand.\n\n")
+        out.write("The linearity, row_time and frame benches co-simulate the sequencer RTL in Icarus through "
+                  "d_cosim. At reltol 1e-5 every such run stops with a time reversal in the Icarus shim, because "
+                  "d_cosim cannot step back after a rejected time point that Icarus has already passed. The "
+                  "convergence runs therefore replay the logic. Each bench first runs through ``signoff sim`` at "
+                  "the sign-off tolerance (reltol 1e-4), which gives the co-simulated figures. The same deck is "
+                  "run again with an ``eprvcd`` record of the sequencer's outputs, and its figures must equal "
+                  "those of ``signoff sim``. The recorded edges then drive PWL sources in place of the sequencer "
+                  "and its bridges, with the dac_bridge's 1 ns ramps, and the kit buffers, level shifters, row "
+                  "driver and column are unchanged. The replayed deck runs at reltol 1e-4 and 1e-5 with the same "
+                  "logic edges at both tolerances.\n\n")
+        out.write("The replay error is the replayed figure less the co-simulated one at reltol 1e-4, and the change "
+                  "is the replayed figure at reltol 1e-5 less that at 1e-4. The margin is the limit less the "
+                  "co-simulated figure, negative where the figure fails its limit. A figure counts as converged "
+                  "where its change is less than a tenth of its margin. Limits are the tightest maximum that a row "
+                  "sets at the point, and figures without a limit there are listed for reference. All runs "
+                  "simulate the schematic with the drawn otter_dsamp extracted, without mismatch samples.\n\n")
         for corner, supply in POINTS:
-            title = f"{corner}" + (f" at {supply} V" if supply else "")
-            out.write(f"{title}\n{'-' * len(title)}\n\n")
-            out.write(".. list-table::\n   :header-rows: 1\n\n   * - figure\n")
-            for reltol in TOLERANCES:
-                out.write(f"     - reltol {reltol}\n")
-            out.write("     - change\n")
-            names = []
-            for bench in BENCHES:
-                for reltol in TOLERANCES:
-                    for key in results[corner, supply, reltol][1].get(bench, {}):
-                        if (bench, key) not in names:
-                            names.append((bench, key))
-            for bench, key in names:
-                values = [results[corner, supply, reltol][1].get(bench, {}).get(key) for reltol in TOLERANCES]
-                out.write(f"   * - {bench}.{key}\n")
-                for value in values:
-                    out.write(f"     - {'failed' if value is None else f'{value:.5g}'}\n")
-                change = "" if None in values else f"{values[1] - values[0]:.3g}"
-                out.write(f"     - {change}\n")
-            failed = [reltol for reltol in TOLERANCES if results[corner, supply, reltol][0] != 0]
-            out.write("\n")
-            if failed:
-                out.write(f"signoff sim exited non-zero at reltol {', '.join(failed)}.\n\n")
-    return 0
+            table(out, corner, supply, {bench: results[corner, bench] for bench in BENCHES})
+        if errors:
+            out.write("Runs that failed:\n\n" + "".join(f"- {error}\n" for error in errors) + "\n")
+    for error in errors:
+        print(error, file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":
