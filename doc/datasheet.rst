@@ -285,7 +285,7 @@ The sequencer is placed and routed by the PDK's stock OpenROAD flow (flow/run.py
 Verification
 ------------
 
-``bash .ci/run`` runs pytest and then ``signoff run`` on signoff/otter_column.toml and signoff/otter_dsamp.toml. The benches run at three corners (tt at 3.3 V and 27 C, ss_cold with slow transistors at 3.0 V and -40 C, ff_hot with fast transistors at 3.6 V and 85 C, with the worst and best passives respectively), the reset rows over ten fixed-seed mismatch samples at every corner and the gain rows over ten at tt. The whole column runs with every analog block as transistors and the sequencer co-simulated in Icarus. Rows that name their own crossing (fast and hot at 3.0 V, slow and cold at 3.6 V) are listed with the results.
+``bash .ci/run`` runs pytest and then ``signoff run`` on signoff/otter_column.toml and signoff/otter_dsamp.toml. The benches run at three corners (tt at 3.3 V and 27 C, ss_cold with slow transistors at 3.0 V and -40 C, ff_hot with fast transistors at 3.6 V and 85 C, with the worst and best passives respectively), the reset rows over ten fixed-seed mismatch samples at every corner and the gain rows over ten at tt. The whole column runs with every analog block as transistors and the sequencer co-simulated in Icarus. Rows that name their own crossing (fast and hot at 3.0 V, slow and cold at 3.6 V) are listed with the results. ngspice has no periodic noise analysis, so every noise figure is a .noise estimate at fixed bias, and its devices are silent in transient. The transient figures are shown converged in the solver's tolerance in doc/convergence.rst, where the sequencer's edges are replayed so that the runs can go to reltol 1e-5: INL and the whole-column read error move by less than a tenth of their margins, while the row_time shift does not (2.19 to 2.21 mV at tt) and stays open.
 
 The sequencer is checked by two testbenches in Icarus. tb/otter_seq_tb.sv holds a reference model written from the row timing above and compares every output on every cycle over 5 us and 50 us rows in both ranges, rows started from idle and back to back, start withdrawn at the end of a row, inputs that change inside a row, and rst_n asserted in the middle of a row. tb/otter_seq_reset_tb.sv asserts rst_n with the clock stopped and running and with unknown or toggling inputs, and counts every unknown output after reset.
 

@@ -172,7 +172,7 @@ The first whole circuit was read as netlists and waveforms and rerun with ``sign
      - At ss, -40 C and 3.6 V a floating hold node wandered by up to 30 mV inside a valid window, so linearity read 1.18% INL.
      - serious (verification)
      - The wander came from the default sparse matrix solver. The transient benches use KLU, which holds a floating hold node within 0.1 mV, read each held value as its average over the valid window and fail when it drifts by more than 0.2 mV. The same runs showed the held output still settling for about 100 ns after hold_sig opens, so valid now rises two cycles later.
-     - project rows inl_ss_high_supply (0.58%), row_time_ss_high_supply (open) and function_ss_high_supply (0.40%) at ss, -40 C and 3.6 V. The runs at reltol 1e-5 in doc/convergence.rst stopped in the co-simulation, so the convergence of the transient figures stays open.
+     - project rows inl_ss_high_supply (0.58%), row_time_ss_high_supply (open) and function_ss_high_supply (0.40%) at ss, -40 C and 3.6 V. doc/convergence.rst replays the sequencer's edges and shows INL and the frame read error converged from reltol 1e-4 to 1e-5 at tt and at ss, -40 C and 3.6 V. The row_time shift moves by more than a tenth of its margin (2.19 to 2.21 mV at tt, 3.77 to 4.06 mV at ss 3.6 V) and fails its limit at every tolerance, so its convergence stays open.
    * - D7
      - hold_ref opened 50 ns after az against a 95 ns closed-loop time constant, so only about 41% of the az step reached out_ref.
      - minor

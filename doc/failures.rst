@@ -131,7 +131,9 @@ The lag node between resets floats too, and the lag precharge and the row-time r
 Tighter tolerance stops the co-simulation
 -----------------------------------------
 
-``make convergence`` ran linearity, row_time and frame at tt and at ss, -40 C and 3.6 V with reltol 1e-4 and 1e-5 on KLU (doc/convergence.rst). Every run at reltol 1e-5 stopped with "time reversal in Icarus Shim VPI", because ngspice's d_cosim cannot step back after a rejected time point that the Icarus side has already passed. The same stop was seen at reltol 1e-6 on the sparse solver. Convergence in the solver's tolerance is therefore shown only for the held-node spread of the scratch runs above (0.10 mV on KLU at reltol 1e-4), and the transient figures themselves remain to be shown converged by another route, such as a smaller maximum time step.
+``make convergence`` first ran linearity, row_time and frame at tt and at ss, -40 C and 3.6 V with reltol 1e-4 and 1e-5 on KLU. Every run at reltol 1e-5 stopped with "time reversal in Icarus Shim VPI", because ngspice's d_cosim cannot step back after a rejected time point that the Icarus side has already passed. The same stop was seen at reltol 1e-6 on the sparse solver.
+
+The convergence runs now replay the sequencer's recorded edges instead of co-simulating it (doc/convergence.rst). A replay through an XSPICE d_source into the same bridges stopped with "Timestep too small" at the source's own event times (3.985 us at reltol 1e-4 and 177.8 ns at 1e-5, linearity at tt). PWL sources that reproduce the bridges' 1 ns ramps at the recorded times run cleanly. A replay without any XSPICE device first read held values up to 3.7 mV off at ss, -40 C and 3.6 V and the row_time shift 0.18 mV off at tt, because ngspice lowers trtol to 1 whenever XSPICE devices are present and the co-simulated benches therefore integrate with trtol 1, while the replay kept the default of 7. The replayed decks now set trtol=1, and their figures at reltol 1e-4 agree with the co-simulated ones within 0.001% for INL and the read error and within 0.16 mV for the row_time shift.
 
 Model bench shadowed the model package
 --------------------------------------

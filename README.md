@@ -120,7 +120,7 @@ The sequencer's benches run once, with no analog corner.
 | `make logic` | the sequencer's self-checking testbench and its reset test in Icarus, into build/logic/ |
 | `make flow` | places and routes the sequencer with the PDK's stock OpenROAD flow into build/flow/ and prints its slack and violations (`make flow-png` redraws doc/otter_seq_layout.png) |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the specified ranges, written to doc/crossings.rst |
-| `make convergence` | outside CI: the transient benches at reltol 1e-4 and 1e-5, written to doc/convergence.rst |
+| `make convergence` | outside CI: the transient benches co-simulated at reltol 1e-4, then with the sequencer's edges replayed at reltol 1e-4 and 1e-5, written to doc/convergence.rst |
 | `python3 doc/results.py CLONE/build/signoff --commit HASH --date DATE --ci-seconds N` | writes the results tables of this README and of doc/results.rst from a clean clone's sign-off run |
 | `python3 doc/plots.py CLONE/build/signoff/otter_column/spec` | draws the datasheet's plots from the same run |
 | `bash .ci/run` | installs what the tests need and runs `make test`; CI calls it |
