@@ -40,7 +40,7 @@ KIT_MISMATCH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_misma
 TRAP_TAUS = (1e-8, 1e2)
 TRAP_WINDOW_KT = 8.0
 COLUMNS = 4096
-SEED = 20260101
+SEED = 1
 
 FLICKER_SLOPES = tuple(np.round(np.arange(0.5, 1.51, 0.01), 2))
 
