@@ -211,7 +211,7 @@ The Python model, the sequencer's testbenches and its OpenROAD flow were built a
    * - M2
      - A pixel follower drawn at the kit's HV minimum (0.30 um by 0.45 um) reads 259 uV of readout noise at ff_hot, under the 300 uV row, so the readout-noise row alone does not catch a follower 18 times too small (scratch runs).
      - minor (verification)
-     - The same follower raises the reset-noise ratio to 0.94 at ff_hot, and the planted fault small_pixel_follower is judged on that row. The model's reset ratio, readout noise and 99.9th percentile move with it (0.89, 260 uV and 435 uV at ff_hot).
+     - The same follower raises the reset-noise ratio to 0.94 at ff_hot, and the planted fault small_pixel_follower is judged on that row. The model's reset ratio, readout noise and 99.9th percentile move with it (0.89, 260 uV and 435 uV at ff_hot in a scratch run of the model bench, made before its spread seed was set to 1).
      - fault small_pixel_follower
    * - M3
      - readout_noise takes kT/C of the hold capacitors at a fixed 1 pF, while the kit's capacitor corners give 1.10 pF at ss_cold and 0.90 pF at ff_hot (model bench). A drawn hold capacitor of another size would not move the row.

@@ -20,6 +20,11 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- results: written by doc/results.py, do not edit by hand -->"
 END = "<!-- end of results -->"
 
+EXPLAIN = ("They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. "
+           "Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are "
+           "schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed "
+           "samples at each corner, and a row that names its own supply gives it in parentheses.")
+
 # benches whose netlist holds no amplifier, and benches that are not transistor simulations
 SOURCE = {
     "reset_noise": "schematic",
@@ -249,7 +254,7 @@ def write_rst(rows, further, run):
     text = [
         ".. written by doc/results.py from the sign-off run named below, do not edit by hand",
         "",
-        f"Every figure in these tables comes from {run}.",
+        f"Every figure in these tables comes from {run}. {EXPLAIN}",
         "",
         rst_table(header, body, [40, 10, 9, 9, 9, 14, 9]),
         "",
@@ -270,7 +275,7 @@ def markdown_section(rows, further, run, verdicts, ci_seconds):
     def cell(text):
         return text.replace("|", "/")
 
-    out = [BEGIN, "", f"Every figure below comes from {run}.", ""]
+    out = [BEGIN, "", f"Every figure below comes from {run}. {EXPLAIN}", ""]
     out.append(f"signoff ended {verdicts['otter_column']} for otter_column and {verdicts['otter_dsamp']} for otter_dsamp. "
                "Rows that are missed are listed in signoff/pending, with their reasons.")
     out.append("")

@@ -1,6 +1,6 @@
 .. written by doc/results.py from the sign-off run named below, do not edit by hand
 
-Every figure in these tables comes from `bash .ci/run` on a clean clone of commit ccd510b (2026-12-25).
+Every figure in these tables comes from `bash .ci/run` on a clean clone of commit 525573d (2026-12-25). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -169,9 +169,9 @@ Every figure in these tables comes from `bash .ci/run` on a clean clone of commi
      - met
    * - model_spread: 99.9th percentile of readout noise over the model's few thousand columns, telegraph noise included; reported
      - reported
-     - 160.8
-     - 135
-     - 185.1
+     - 160.7
+     - 135.1
+     - 185.9
      - model, against the schematic with the extracted amplifier
      - reported
    * - logic_bench: logic_bench
@@ -357,9 +357,9 @@ The same run printed these figures, which have no row of their own.
      - -0.23
      - -0.21
    * - model column noise, median / 99.9th percentile, uV (model)
-     - 156.7 / 160.8
-     - 130.4 / 135.0
-     - 181.7 / 185.1
+     - 156.7 / 160.7
+     - 130.4 / 135.1
+     - 181.6 / 185.9
    * - telegraph traps in the pixel follower / step of one trap, uV (model)
      - 538.8 / 15.1
      - 386.2 / 15.7

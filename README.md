@@ -18,7 +18,7 @@ OTTER-Column is a low-noise pixel column readout IP for IHP SG13G2. One 3T photo
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit ccd510b (2026-12-25).
+Every figure below comes from `bash .ci/run` on a clean clone of commit 525573d (2026-12-25). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
 
 signoff ended OPEN for otter_column and PASS for otter_dsamp. Rows that are missed are listed in signoff/pending, with their reasons.
 
@@ -46,7 +46,7 @@ signoff ended OPEN for otter_column and PASS for otter_dsamp. Rows that are miss
 | function_corners: the same whole-column read at every corner | at most 5 % | 0.3985 | 0.391 | 0.4397 | schematic with the extracted amplifier | met |
 | ds_amp_pm: phase margin of the double-sampling amplifier in its feedback network, worse of the two ranges | at least 60 deg | 76.27 | 78.06 | 74.88 | schematic with the extracted amplifier | met |
 | model_agreement: readout-chain noise of the Python model against the transistor estimate at the same corner | at most 10 % | 1.453 | 1.31 | 1.433 | model, against the schematic with the extracted amplifier | met |
-| model_spread: 99.9th percentile of readout noise over the model's few thousand columns, telegraph noise included; reported | reported | 160.8 | 135 | 185.1 | model, against the schematic with the extracted amplifier | reported |
+| model_spread: 99.9th percentile of readout noise over the model's few thousand columns, telegraph noise included; reported | reported | 160.7 | 135.1 | 185.9 | model, against the schematic with the extracted amplifier | reported |
 | logic_bench: logic_bench | at most 0 | 0 |  |  | RTL in Icarus | met |
 | logic_reset: logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
 | flow_setup: flow_setup | at least 0 ns | 3.323 |  |  | routed layout (OpenROAD, slow and fast Liberty) | met |
@@ -82,7 +82,7 @@ The same run printed these figures, which have no row of their own.
 | model readout noise / transistor estimate, uV (model) | 155.4 / 153.2 | 129.3 / 127.7 | 180.1 / 177.5 |
 | model reset-noise ratio (model) | 0.607 | 0.585 | 0.624 |
 | model high-range gain error, % (model) | -0.21 | -0.23 | -0.21 |
-| model column noise, median / 99.9th percentile, uV (model) | 156.7 / 160.8 | 130.4 / 135.0 | 181.7 / 185.1 |
+| model column noise, median / 99.9th percentile, uV (model) | 156.7 / 160.7 | 130.4 / 135.1 | 181.6 / 185.9 |
 | telegraph traps in the pixel follower / step of one trap, uV (model) | 538.8 / 15.1 | 386.2 / 15.7 | 688.0 / 14.5 |
 | row time, high range at the output, mV (row_time) | 7.25 | 13.08 | 2.75 |
 | largest drift of a held read in its valid window, mV (row_time) | 0.021 | 0.008 | 0.034 |
@@ -105,7 +105,7 @@ The sequencer's benches run once, with no analog corner.
 | output mismatches against the reference model (sequencer_bench) | 0 |
 | unknown outputs after reset (sequencer_reset) | 0 |
 
-`.ci/run` took 1135 s on 8 cores.
+`.ci/run` took 1005 s on 8 cores.
 
 <!-- end of results -->
 
