@@ -20,13 +20,29 @@ TOLERANCES = ["1e-4", "1e-5"]
 # ss at 3.6 V and -40 C is where a floating hold node wandered most
 POINTS = [("tt", "3.3"), ("ss_cold", "3.6")]
 
-# tightest max that a row of the limits file sets at each point
-LIMITS = {
-    "linearity.inl_pct": {"tt": 1.0, "ss_cold": 1.0},
-    "row_time.dark_shift_mv": {"tt": 2.0, "ss_cold": 2.0},
-    "frame.read_error_pct": {"tt": 3.0, "ss_cold": 5.0},
-    "frame.power_uw": {"tt": 300.0},
-}
+LIMITS_FILE = "signoff/otter_column.limits.toml"
+
+
+def point_limits():
+    """Tightest max that a binding row of the limits file or the project sets at each point."""
+    with open(LIMITS_FILE, "rb") as handle:
+        locked = tomllib.load(handle)
+    with open(CONFIG, "rb") as handle:
+        own = tomllib.load(handle)
+    nominal = {corner["name"]: float(corner["vdd"]) for corner in locked["corner"]}
+    limits = {}
+    for spec in locked["spec"] + own.get("spec", []):
+        if "max" not in spec or spec.get("stretch") or spec["figure"].split(".")[0] not in BENCHES:
+            continue
+        for corner, supply in POINTS:
+            at = float(spec.get("at", {}).get("vdd", nominal[corner]))
+            if corner in spec.get("corners", list(nominal)) and at == float(supply):
+                here = limits.setdefault(spec["figure"], {})
+                here[corner] = min(here.get(corner, spec["max"]), spec["max"])
+    return limits
+
+
+LIMITS = point_limits()
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.MULTILINE)
 FAILURE = re.compile(r"^Error|Timestep too small|time reversal|simulation\(s\) aborted", re.MULTILINE)
