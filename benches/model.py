@@ -12,7 +12,7 @@ sys.path[:] = [entry for entry in sys.path if os.path.abspath(entry or ".") != B
 sys.path.insert(0, os.path.dirname(BENCHES))
 
 from model import column
-from model.measure import (MeasureError, column as vector, figure, localparams, node_capacitance, pole_frequency,
+from model.measure import (MeasureError, column as vector, figure, node_capacitance, pole_frequency,
                            read_table, run_dir)
 
 
@@ -29,8 +29,6 @@ environment, simulate, subcircuit = reset_noise.environment, reset_noise.simulat
 
 DECK = os.path.join(BENCHES, "model.sp")
 TRANSISTOR_DECK = os.path.join(BENCHES, "readout_noise.sp")
-SEQUENCER = "rtl/otter_seq.sv"
-CLOCK_PERIOD = 50e-9
 VCM_SOURCE_R = 1e3
 KIT_MISMATCH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 
@@ -349,11 +347,7 @@ def main():
     transistor = readout_noise.estimate(transistor_folder, temp_c, netlist)
 
     params = block_parameters(folder, netlist, temp_k)
-    edges = localparams(SEQUENCER, ("AzOpen", "RefOpen", "SigOpen"))
-    period = (edges["SigOpen"] - edges["RefOpen"]) * CLOCK_PERIOD
-    params["settle_time"] = (edges["RefOpen"] - edges["AzOpen"]) * CLOCK_PERIOD
-    if period <= 0 or params["settle_time"] <= 0:
-        raise MeasureError(f"{SEQUENCER}: az, hold_ref and hold_sig do not open in that order")
+    period, params["settle_time"] = readout_noise.sample_times()
 
     # readout chain
     shares = column.readout_shares(params, period, temp_k)

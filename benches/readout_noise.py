@@ -103,6 +103,16 @@ def group_of(device, switches=()):
     return {"xpixel": "pixel_follower", "xcolsrc": "column_source", "xamp": "amp", "xbias": "bias"}.get(instance, "bench")
 
 
+def sample_times():
+    """hold_ref to hold_sig, and az to hold_ref, in a 5 us row from the sequencer's own edges."""
+    edges = measure.localparams(SEQUENCER, ("AzOpen", "RefOpen", "SigOpen"))
+    sample_interval = (edges["SigOpen"] - edges["RefOpen"]) * CLOCK_PERIOD
+    settle_time = (edges["RefOpen"] - edges["AzOpen"]) * CLOCK_PERIOD
+    if sample_interval <= 0 or settle_time <= 0:
+        raise measure.MeasureError(f"{SEQUENCER}: az, hold_ref and hold_sig do not open in that order")
+    return sample_interval, settle_time
+
+
 def estimate(folder, temp_c, netlist):
     """Readout-chain noise from the deck's results in folder, as figures by name (uV referred to pd)."""
     switches = az_switches(netlist)
@@ -125,12 +135,7 @@ def estimate(folder, temp_c, netlist):
     if not 2 < gain < 5 or not 2 < gain_out < 5:
         raise measure.MeasureError(f"gain from pd to out_sig is {gain:.3g} and to out {gain_out:.3g}, not near 3.3")
 
-    # sample times of a 5 us row from the sequencer's own edges
-    edges = measure.localparams(SEQUENCER, ("AzOpen", "RefOpen", "SigOpen"))
-    sample_interval = (edges["SigOpen"] - edges["RefOpen"]) * CLOCK_PERIOD
-    settle_time = (edges["RefOpen"] - edges["AzOpen"]) * CLOCK_PERIOD
-    if sample_interval <= 0 or settle_time <= 0:
-        raise measure.MeasureError(f"{SEQUENCER}: az, hold_ref and hold_sig do not open in that order")
+    sample_interval, settle_time = sample_times()
 
     # log spacing below 10 kHz, then steps of 1/(40 T) to resolve the sine
     grid = np.unique(np.concatenate([
