@@ -4,7 +4,7 @@ vdda vdda 0 {vdd}
 ibias 0 ibias 1u
 vpix_rst pix_rst_src 0 1.75
 rpix_rst pix_rst_src vpix_rst 1k
-xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda 0 otter_bias
+xbias ibias vpix_rst vref_rst vtaper rdref vbn vbp vbp_ptat vcasn vcasp startup vdda 0 otter_bias
 vvcm vcm_src 0 1.6
 rvcm vcm_src vcm 1k
 

@@ -4,7 +4,7 @@ vdda vdda 0 {vdd}
 ibias 0 ibias 1u
 vpix_rst pix_rst_src 0 1.75
 rpix_rst pix_rst_src vpix_rst 1k
-xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda 0 otter_bias
+xbias ibias vpix_rst vref_rst vtaper rdref vbn vbp vbp_ptat vcasn vcasp startup vdda 0 otter_bias
 vvcm vcm_src 0 1.6
 rvcm vcm_src vcm 1k
 
@@ -19,7 +19,7 @@ vcol col_src 0 pwl(
 + 20u 0.75 20.02u 0.7 20.75u 0.7 20.77u 0.77 23.8u 0.77 23.82u 0.75
 + 25u 0.75 25.02u 0.3 25.75u 0.3 25.77u 0.77 28.8u 0.77 28.82u 0.75) td=1u
 rcol col_src col 10k
-xcolsrc col vbn 0 otter_colsrc
+xcolsrc col vbn startup 0 otter_colsrc
 xccol col 0 cap_cmim w=36.5u l=36.5u
 
 * phases at vdd_logic with 1 ns edges, through kit cells and otter_lvlshift

@@ -21,7 +21,7 @@ vvcm vcm_src 0 1.6
 rvcm vcm_src vcm 1k
 
 * column under test and its loads
-xcol pd rd rst sel col out_ref out_sig az_l hold_ref_l hold_sig_l range_l lag_en_l
+xcol pd rd rst sel col out_ref out_sig az_l hold_ref_l hold_sig_l range_l
 + ibias vpix_rst vcm vtaper vdda vdd_l 0 otter_column
 cpd pd 0 8f
 xccol col 0 cap_cmim w=36.5u l=36.5u

@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 ibias 0 ibias 1u
 vpix_rst pix_rst_src 0 1.75
 rpix_rst pix_rst_src vpix_rst 1k
-xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda 0 otter_bias
+xbias ibias vpix_rst vref_rst vtaper rdref vbn vbp vbp_ptat vcasn vcasp startup vdda 0 otter_bias
 vsel sel_src 0 {vdd}
 rsel sel_src sel 1k
 
@@ -21,7 +21,7 @@ vrst rst_src 0 0
 rrst rst_src rst 1k
 xpixel pd rd rst sel col vdda 0 otter_pixel
 vgate_ac vbn vbn_column dc 0 ac 0
-xcolsrc col vbn_column 0 otter_colsrc
+xcolsrc col vbn_column startup 0 otter_colsrc
 xccol col 0 cap_cmim w=36.5u l=36.5u
 xcs1 col 0 cap_cmim w=8.165u l=8.165u
 xcs2 col 0 cap_cmim w=8.165u l=8.165u
@@ -61,10 +61,10 @@ cload_sig out_sig 0 1p
 * vota_in refers the OTA's noise to its input
 cpd_loop pd_loop 0 8f
 xpixel_loop pd_loop rd_loop rst_loop sel col_loop vdda 0 otter_pixel
-xcolsrc_loop col_loop vbn 0 otter_colsrc
+xcolsrc_loop col_loop vbn startup 0 otter_colsrc
 xccol_loop col_loop 0 cap_cmim w=36.5u l=36.5u
 vota_in vref_rst ota_inp dc 0 ac 0
-xota ota_inp col_loop rd_loop vdda 0 lag vbp_ptat vdda 0 otter_rst_ota
+xota ota_inp col_loop rd_loop rdref vbp_ptat vdda 0 otter_rst_ota
 crd_loop rd_loop 0 0.5p
 rrst_loop vtaper rst_loop 500k
 crst_loop rst_loop 0 1p

@@ -4,7 +4,7 @@ vdda vdda 0 {vdd}
 ibias 0 ibias 1u
 vpix_rst pix_rst_src 0 1.75
 rpix_rst pix_rst_src vpix_rst 1k
-xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda 0 otter_bias
+xbias ibias vpix_rst vref_rst vtaper rdref vbn vbp vbp_ptat vcasn vcasp startup vdda 0 otter_bias
 vvcm vcm_src 0 1.6
 rvcm vcm_src vcm_in 1k
 vvcm_ac vcm_in vcm dc 0 ac 0
@@ -22,7 +22,7 @@ rrst rst_src rst 1k
 vsel sel_src 0 {vdd}
 rsel sel_src sel 1k
 xpixel pd rd rst sel col vdda 0 otter_pixel
-xcolsrc col vbn 0 otter_colsrc
+xcolsrc col vbn startup 0 otter_colsrc
 xccol col 0 cap_cmim w=36.5u l=36.5u
 
 * open switches are held at the edge of conduction by a bench replica nMOS at 100 pA,

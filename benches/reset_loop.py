@@ -64,8 +64,16 @@ def main():
     index = below[0]
     pole = float(np.interp(pixel[0] / math.sqrt(2), pixel[index:index - 2:-1], freq[index:index - 2:-1]))
 
+    # the rdref buffer's output resistance is in series with r_z; the r_z branch in parallel reads it about 2% low
+    impedance = read_table(os.path.join(folder, "rdref_z"))
+    r_buf = float(np.interp(1e3, column(impedance, "frequency"), np.abs(column(impedance, "z_rdref"))))
+    r_buf_peak = float(np.max(np.abs(column(impedance, "z_rdref"))))
+
     figure("dc_gain_db", 20 * math.log10(gain_dc))
-    figure("gm_rz_gsf", scalar(op, "gm_ota") * scalar(op, "r_z") * follower_gain)
+    figure("gm_rz_gsf", scalar(op, "gm_ota") * (scalar(op, "r_z") + r_buf) * follower_gain)
+    figure("r_z_kohm", scalar(op, "r_z") / 1e3)
+    figure("r_buf_kohm", r_buf / 1e3)
+    figure("r_buf_peak_kohm", r_buf_peak / 1e3)
     figure("g_end_ns", scalar(op, "g_end") * 1e9)
     figure("pixel_pole_khz", pole / 1e3)
     figure("pixel_cap_ff", 1e15 * scalar(op, "g_end") / (2 * math.pi * pole))
@@ -77,9 +85,12 @@ def main():
     figure("taper_replica_pm_deg", phase_margin(freq, ratio)[0])
     freq, ratio, _ = return_ratio(folder, "buffer_v", "buffer_i")
     figure("vtaper_buffer_pm_deg", phase_margin(freq, ratio)[0])
+    freq, ratio, _ = return_ratio(folder, "rdref_buffer_v", "rdref_buffer_i")
+    figure("rdref_buffer_pm_deg", phase_margin(freq, ratio)[0])
 
     figure("vtaper_v", vtaper)
     figure("replica_error_mv", 1e3 * (scalar(op, "pd_v") - scalar(op, "loop_pd_v")))
+    figure("rdref_offset_mv", 1e3 * (scalar(op, "rdref_v") - scalar(op, "loop_pd_v")))
     figure("pd_v", pd)
 
 

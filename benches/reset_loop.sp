@@ -5,12 +5,12 @@ vdda vdda 0 {vdd}
 ibias vdda ibias dc 1u
 vpix vpix_source 0 1.75
 rpix vpix_source vpix_rst 1k
-xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda 0 otter_bias
+xbias ibias vpix_rst vref_rst vtaper rdref vbn vbp vbp_ptat vcasn vcasp startup vdda 0 otter_bias
 
 * pixel, column and row lines
 cpd pd 0 8f
 xpixel pd rd rst sel col vdda 0 otter_pixel
-xcolsrc col vbn 0 otter_colsrc
+xcolsrc col vbn startup 0 otter_colsrc
 xccol col 0 cap_cmim w=36.5u l=36.5u
 vsel sel_source 0 {vdd}
 rsel sel_source sel 9k
@@ -22,7 +22,7 @@ rrst rst_step rst 500k
 crst rst 0 1p
 
 * reset ota, loop broken at rd
-xota vref_rst col ota_out vdda 0 lag vbp_ptat vdda 0 otter_rst_ota
+xota vref_rst col ota_out rdref vbp_ptat vdda 0 otter_rst_ota
 crd ota_out 0 0.5p
 vprobe ota_out rd dc 0 ac 0
 iprobe 0 rd dc 0 ac 0
@@ -51,6 +51,16 @@ ibprobe 0 buf_in dc 0 ac 0
 rbuf_load buf_out buf_line 200k
 cbuf_load buf_line 0 1p
 
+* rdref buffer copy at its load, r_z into the 0.5 pF of rd
+xrdbuf_copy rdref rdbuf_in rdbuf_out vbn vdda 0 otter_bias_rdref_buffer
+vrdprobe rdbuf_out rdbuf_in dc 0 ac 0
+irdprobe 0 rdbuf_in dc 0 ac 0
+rrdbuf_load rdbuf_out rdbuf_line 340k
+crdbuf_load rdbuf_line 0 0.5p
+
+* 1 A into rdref for the buffer's output impedance in the loop
+irdref 0 rdref dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -63,6 +73,7 @@ let rd_v = v(rd)
 let col_v = v(col)
 let vref_v = v(vref_rst)
 let loop_pd_v = v(xbias.loop_pd)
+let rdref_v = v(rdref)
 let g_end = @n.xpixel.xreset.nsg13_hv_nmos[gds]
 let gm_shift = @n.xota.xshift_n.nsg13_hv_pmos[gm]
 let g_shift = gm_shift + @n.xota.xshift_n.nsg13_hv_pmos[gds] + @n.xota.xsource_n.nsg13_hv_pmos[gds]
@@ -70,7 +81,7 @@ let gm_ota = @n.xota.xinn.nsg13_hv_pmos[gm] * gm_shift / g_shift
 let r_z = @n.xota.xrz.nr1[r_ac]
 let supply_a = -i(vdda)
 let vdd_v = v(vdda)
-wrdata op.dat vdd_v vtaper_v pd_v rd_v col_v vref_v loop_pd_v g_end gm_ota r_z supply_a
+wrdata op.dat vdd_v vtaper_v pd_v rd_v col_v vref_v loop_pd_v rdref_v g_end gm_ota r_z supply_a
 
 * loop counters live in the const plot, which every ac plot can see
 setplot const
@@ -100,6 +111,13 @@ while k < steps
 end
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 0
+
+* rdref buffer output impedance at the end of the taper
+alter @irdref[acmag] = 1
+ac dec 20 1 1e10
+let z_rdref = v(rdref)
+wrdata rdref_z z_rdref
+alter @irdref[acmag] = 0
 
 * replica loop
 alter @vrprobe[acmag] = 1
@@ -138,5 +156,18 @@ alter @ibprobe[acmag] = 1
 ac dec 20 1 1e10
 let i_probe = i(vbprobe)
 wrdata buffer_i i_probe
+alter @ibprobe[acmag] = 0
+
+* rdref buffer
+alter @vrdprobe[acmag] = 1
+ac dec 20 1 1e10
+let v_driver = v(rdbuf_out)
+let v_load = v(rdbuf_in)
+wrdata rdref_buffer_v v_driver v_load
+alter @vrdprobe[acmag] = 0
+alter @irdprobe[acmag] = 1
+ac dec 20 1 1e10
+let i_probe = i(vrdprobe)
+wrdata rdref_buffer_i i_probe
 .endc
 .end

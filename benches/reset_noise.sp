@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 ibias vdda ibias dc 1u
 vpix vpix_source 0 dc 1.75 ac 1
 rpix vpix_source vpix_rst 1k
-xbias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda 0 otter_bias
+xbias ibias vpix_rst vref_rst vtaper rdref vbn vbp vbp_ptat vcasn vcasp startup vdda 0 otter_bias
 vsel sel_source 0 {vdd}
 rsel sel_source sel 9k
 csel sel 0 1p
@@ -13,9 +13,9 @@ csel sel 0 1p
 * feedback reset, loop closed, rst held at vtaper through the taper resistor
 cpd pd 0 8f
 xpixel pd rd rst sel col vdda 0 channel otter_pixel_probe
-xcolsrc col vbn 0 otter_colsrc
+xcolsrc col vbn startup 0 otter_colsrc
 xccol col 0 cap_cmim w=36.5u l=36.5u
-xota vref_rst col rd vdda 0 lag vbp_ptat vdda 0 otter_rst_ota
+xota vref_rst col rd rdref vbp_ptat vdda 0 otter_rst_ota
 crd rd 0 0.5p
 rrst vtaper rst 500k
 crst rst 0 1p
@@ -23,7 +23,7 @@ crst rst 0 1p
 * hard reset, rst at vdda and rd held at 1.75 V by its own source as in a plain 3t pixel
 cpd_hard pd_hard 0 8f
 xpixel_hard pd_hard rd_hard rst_hard sel col_hard vdda 0 channel_hard otter_pixel_probe
-xcolsrc_hard col_hard vbn 0 otter_colsrc
+xcolsrc_hard col_hard vbn startup 0 otter_colsrc
 xccol_hard col_hard 0 cap_cmim w=36.5u l=36.5u
 vrd_hard rd_hard_source 0 1.75
 rrd_hard rd_hard_source rd_hard 1k

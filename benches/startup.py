@@ -30,10 +30,10 @@ def main():
         raise MeasureError(f"valid windows at {np.round(rises * 1e6, 3)} us, expected {np.round(expected * 1e6, 3)} us")
 
     reads = 1e3 * sample_at(time, column(table, "held"), rises + 100e-9)
-    lag = sample_at(time, column(table, "lag"), rises + 100e-9)
-    precharge = sample_at(time, column(table, "vlag"), [FIRST_ROW])[0]
-    for row, (read, level) in enumerate(zip(reads, lag), start=1):
-        print(f"row {row}: read {read:.3f} mV, lag node {level:.4f} V", file=sys.stderr)
+    rdref = sample_at(time, column(table, "rdref"), rises + 100e-9)
+    rdref_ref = sample_at(time, column(table, "rdref_ref"), rises + 100e-9)
+    for row, (read, level) in enumerate(zip(reads, rdref), start=1):
+        print(f"row {row}: read {read:.3f} mV, rdref {level:.4f} V", file=sys.stderr)
     settled = float(np.mean(reads[-SETTLED_ROWS:]))
     spread = np.max(np.abs(reads[-SETTLED_ROWS:] - settled))
     if spread > SETTLED_MV:
@@ -51,9 +51,8 @@ def main():
     figure("first_row_mv", abs(reads[0] - settled))
     figure("third_row_mv", abs(reads[2] - settled))
     figure("settled_read_mv", settled)
-    figure("precharge_v", precharge)
-    figure("lag_first_row_v", lag[0])
-    figure("lag_settled_v", lag[-1])
+    figure("rdref_first_row_mv", 1e3 * (rdref[0] - rdref_ref[0]))
+    figure("rdref_settled_mv", 1e3 * (rdref[-1] - rdref_ref[-1]))
     figure("vtaper_error_mv", 1e3 * (taper - taper_ref))
 
 

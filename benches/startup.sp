@@ -19,18 +19,18 @@ rpix vpix_src vpix_rst 1k
 vvcm vcm_src 0 pwl(0 0 {ramp} 1.6)
 rvcm vcm_src vcm 1k
 
-* settled reference for vtaper, a second bias block on steady supplies from a solved operating point
+* settled reference for vtaper and rdref, a second bias block on steady supplies from a solved operating point
 vdda_ref vdda_ref 0 {vdd}
 iibias_ref vdda_ref ibias_ref 1u
 vpix_ref vpix_ref_src 0 1.75
 rpix_ref vpix_ref_src vpix_ref 1k
-xbias_ref ibias_ref vpix_ref vref_ref vtaper_ref vbn_ref vbp_ref vbp_ptat_ref vcasn_ref vcasp_ref lag_ref
-+ vdda_ref 0 otter_bias
+xbias_ref ibias_ref vpix_ref vref_ref vtaper_ref rdref_ref vbn_ref vbp_ref vbp_ptat_ref vcasn_ref vcasp_ref
++ startup_ref vdda_ref 0 otter_bias
 rtaper_ref vtaper_ref taper_ref_load 200k
 ctaper_ref taper_ref_load 0 1p
 
 * column under test and its loads, no light
-xcol pd rd rst sel col out_ref out_sig az_l hold_ref_l hold_sig_l range_l lag_en_l
+xcol pd rd rst sel col out_ref out_sig az_l hold_ref_l hold_sig_l range_l
 + ibias vpix_rst vcm vtaper vdda vdd_l 0 otter_column
 cpd pd 0 8f
 xccol col 0 cap_cmim w=36.5u l=36.5u
@@ -87,14 +87,14 @@ xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driv
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_ref) v(out_sig) v(valid_a) v(xcol.lag) v(xcol.xbias.lag_level) v(vtaper) v(vtaper_ref)
+save v(out_ref) v(out_sig) v(valid_a) v(xcol.rdref) v(rdref_ref) v(vtaper) v(vtaper_ref)
 tran 10n 90.5u
 let held = v(out_ref) - v(out_sig)
 let valid = v(valid_a)
-let lag = v(xcol.lag)
-let vlag = v(xcol.xbias.lag_level)
+let rdref = v(xcol.rdref)
+let rdref_ref = v(rdref_ref)
 let taper = v(vtaper)
 let taper_ref = v(vtaper_ref)
-wrdata startup.dat held valid lag vlag taper taper_ref
+wrdata startup.dat held valid rdref rdref_ref taper taper_ref
 .endc
 .end

@@ -24,7 +24,7 @@ vvcm vcm_src 0 1.6
 rvcm vcm_src vcm 1k
 
 * column under test with pixel a and its loads, no light
-xcol pd_a rd rst_a sel_a col out_ref out_sig az_l hold_ref_l hold_sig_l range_l lag_en_l
+xcol pd_a rd rst_a sel_a col out_ref out_sig az_l hold_ref_l hold_sig_l range_l
 + ibias vpix_rst vcm vtaper vdda vdd_l 0 otter_column
 cpd_a pd_a 0 8f
 xccol col 0 cap_cmim w=36.5u l=36.5u

@@ -64,19 +64,20 @@ xdiode mirror mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1
 xload out mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1
 .ends
 
-* unity-gain follower for the lag precharge
-* nmos pair, because a 1.75 V input leaves the pmos pair of otter_bias_ota no headroom at ss_cold
-.subckt otter_bias_nbuffer inp out vbn vdda vssa
-* tail near 2 uA from vbn, slews c_z through the power-up window
-xtail tail vbn vssa vssa sg13_hv_nmos w=4u l=2u ng=1
-xinp mirror inp tail vssa sg13_hv_nmos w=8u l=2u ng=1
-* narrower, so out sits 11 to 18 mV above inp, near the level where rd is held after each reset
-xinn out out tail vssa sg13_hv_nmos w=6.5u l=2u ng=1
-xdiode mirror mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
-xload out mirror vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+* unity-gain buffer for rdref, the far end of the reset ota's r_z
+* its output resistance adds to r_z in the loop gain, so the pair runs in weak inversion at 4 uA a side
+* and the inputs are matched, because any offset shifts every pixel's reset level
+.subckt otter_bias_rdref_buffer inp inn out vbn vdda vssa
+xtail tail vbn vssa vssa sg13_hv_nmos w=32u l=4u ng=2 ; 8 uA, 8 copies of the vbn reference
+xinp mirror inp tail vssa sg13_hv_nmos w=160u l=4u ng=16 ; weak inversion, r_buf near 1/gm
+xinn out inn tail vssa sg13_hv_nmos w=160u l=4u ng=16 ; matched to xinp
+xdiode mirror mirror vdda vdda sg13_hv_pmos w=16u l=4u ng=2 ; long, so its mismatch weighs little against the pair
+xload out mirror vdda vdda sg13_hv_pmos w=16u l=4u ng=2 ; matched to xdiode
+* holds rdref while the reset ota dumps up to 1.6 uA into r_z between resets
+xout_cap out vssa cap_cmim w=25.82u l=25.82u ; 1 pF
 .ends
 
-.subckt otter_bias ibias vpix_rst vref_rst vtaper vbn vbp vbp_ptat vcasn vcasp lag vdda vssa
+.subckt otter_bias ibias vpix_rst vref_rst vtaper rdref vbn vbp vbp_ptat vcasn vcasp startup vdda vssa
 * reference, 1 uA in
 xref ibias ibias vssa vssa sg13_hv_nmos w=4u l=4u ng=1
 
@@ -110,24 +111,20 @@ xloop_ota vref_rst loop_col loop_pd vbp_ptat vdda vssa otter_bias_ota
 xloop_follower loop_pd loop_col vbn vdda vssa otter_bias_follower
 
 * power-up window, about 18 us: 250 nA from vbp charges 3 pF past the inverter threshold
+* startup is high through the window and low at any solved operating point, where por sits at vdda
 xpor_source por vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xpor_cap por vssa cap_cmim w=45u l=45u
-xpor_inv_n charge por vssa vssa sg13_hv_nmos w=1u l=2u ng=1
-xpor_inv_p charge por vdda vdda sg13_hv_pmos w=1u l=2u ng=1
-xpor_buf_n charge_b charge vssa vssa sg13_hv_nmos w=1u l=0.6u ng=1
-xpor_buf_p charge_b charge vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
+xpor_inv_n startup por vssa vssa sg13_hv_nmos w=1u l=2u ng=1
+xpor_inv_p startup por vdda vdda sg13_hv_pmos w=1u l=2u ng=1
 
-* lag precharge, the reset ota's lag node set to the replica pd level through the power-up window
-* buffered because c_z would otherwise share charge with the replica loop and move vtaper
-xlag_buffer loop_pd lag_level vbn vdda vssa otter_bias_nbuffer
-xlag_charge_n lag_level charge lag vssa sg13_hv_nmos w=2u l=0.6u ng=1
-xlag_charge_p lag_level charge_b lag vdda sg13_hv_pmos w=2u l=0.5u ng=1
+* far end of the reset ota's r_z, at the level where rd settles
+xrdref_buffer loop_pd rdref rdref vbn vdda vssa otter_bias_rdref_buffer
 
 * taper bias
 * the replica gates are driven by a follower of the replica's drain, so that the PTAT current
 * charges the drain's 50 fF and not forty gates. A diode-connected replica took about 1 ms to start.
 * the drain capacitor keeps the loop stable at the boosted current of the power-up window
-xgend loop_pd taper_drain taper_raw vbp_ptat charge vdda vssa otter_bias_gend
+xgend loop_pd taper_drain taper_raw vbp_ptat startup vdda vssa otter_bias_gend
 xtaper_amp taper_drain taper_raw vbn vdda vssa otter_bias_taper_amp
 xdrain_cap taper_drain vssa cap_cmim w=5.8u l=5.8u
 xbuffer taper_raw vtaper vtaper vbn vdda vssa otter_bias_buffer

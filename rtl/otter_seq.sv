@@ -14,8 +14,7 @@ module otter_seq (
     output logic hold_sig,
     output logic range_hi,
     output logic busy,
-    output logic valid,
-    output logic lag_en
+    output logic valid
 );
 
     // phase edges of a 5 us row in 20 MHz cycles
@@ -84,7 +83,6 @@ module otter_seq (
             hold_ref  <= 1'b0;
             hold_sig  <= 1'b0;
             valid     <= 1'b0;
-            lag_en    <= 1'b0;
         end else begin
             active    <= active_next;
             count     <= count_next;
@@ -102,9 +100,6 @@ module otter_seq (
                                      && count_next <  edge_at(RefOpen, long_next);
             hold_sig  <= active_next && count_next >= edge_at(ResetStart, long_next)
                                      && count_next <  edge_at(SigOpen, long_next);
-            // the reset OTA's lag capacitor keeps the settled reset level between resets
-            lag_en    <= active_next && count_next >= edge_at(ResetStart, long_next)
-                                     && count_next <  edge_at(ResetEnd, long_next);
 
             // a row started from idle drops valid at once, a row that follows keeps it until hold_ref tracks
             if (row_start && !active)

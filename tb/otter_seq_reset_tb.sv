@@ -7,7 +7,7 @@ module otter_seq_reset_tb;
     localparam real Sample = 40.0;
     localparam int  MaxCycles = 5000;
     localparam int  Shown = 10;
-    localparam int  Outputs = 10;
+    localparam int  Outputs = 9;
 
     // every input starts unknown, as at power-up
     logic clk;
@@ -15,7 +15,7 @@ module otter_seq_reset_tb;
     logic start;
     logic row_long;
     logic range;
-    logic row_sel, row_rst, row_taper, az, hold_ref, hold_sig, range_hi, busy, valid, lag_en;
+    logic row_sel, row_rst, row_taper, az, hold_ref, hold_sig, range_hi, busy, valid;
 
     otter_seq dut (.*);
 
@@ -26,9 +26,9 @@ module otter_seq_reset_tb;
         if (running)
             clk = clk === 1'b1 ? 1'b0 : 1'b1;
 
-    wire [Outputs-1:0] seen = {lag_en, valid, busy, range_hi, hold_sig, hold_ref, az, row_taper, row_rst, row_sel};
+    wire [Outputs-1:0] seen = {valid, busy, range_hi, hold_sig, hold_ref, az, row_taper, row_rst, row_sel};
     string names [Outputs] = '{"row_sel", "row_rst", "row_taper", "az", "hold_ref", "hold_sig",
-                               "range_hi", "busy", "valid", "lag_en"};
+                               "range_hi", "busy", "valid"};
 
     int checks = 0;
     int unknowns = 0;

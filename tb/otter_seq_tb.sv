@@ -7,22 +7,22 @@ module otter_seq_tb;
     localparam real Sample = 40.0;
     localparam int  MaxCycles = 10000;
     localparam int  Shown = 10;
-    localparam int  Outputs = 10;
+    localparam int  Outputs = 9;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic start = 1'b0;
     logic row_long = 1'b0;
     logic range = 1'b0;
-    logic row_sel, row_rst, row_taper, az, hold_ref, hold_sig, range_hi, busy, valid, lag_en;
+    logic row_sel, row_rst, row_taper, az, hold_ref, hold_sig, range_hi, busy, valid;
 
     otter_seq dut (.*);
 
     always #(Period / 2) clk = ~clk;
 
-    wire [Outputs-1:0] seen = {lag_en, valid, busy, range_hi, hold_sig, hold_ref, az, row_taper, row_rst, row_sel};
+    wire [Outputs-1:0] seen = {valid, busy, range_hi, hold_sig, hold_ref, az, row_taper, row_rst, row_sel};
     string names [Outputs] = '{"row_sel", "row_rst", "row_taper", "az", "hold_ref", "hold_sig",
-                               "range_hi", "busy", "valid", "lag_en"};
+                               "range_hi", "busy", "valid"};
 
     // reference model, written from the datasheet's row timing
     logic in_row = 1'b0;
@@ -65,7 +65,6 @@ module otter_seq_tb;
         value[6] = high_range;
         value[7] = in_row;
         value[8] = valid_level;
-        value[9] = during(14, 76);
         return value;
     endfunction
 
