@@ -1,6 +1,6 @@
 * otter_bias
 
-* copy of the reset ota core with a slow dominant pole at out
+* copy of the reset ota, device for device, with a slow dominant pole at out in place of r_z
 .subckt otter_bias_ota inp inn out vbp_ptat vdda vssa
 xtail tail vbp_ptat vdda vdda sg13_hv_pmos w=8u l=2u ng=1
 xshift_p vssa inp inp_up inp_up sg13_hv_pmos w=32u l=2u ng=2
@@ -19,16 +19,16 @@ xout_cap out vssa cap_cmim w=36u l=36u
 .subckt otter_bias_follower gate col vbn vdda vssa
 xfollow vdda gate source vssa sg13_hv_nmos w=2u l=1.2u ng=1
 xselect source vdda col vssa sg13_hv_nmos w=2u l=0.6u ng=1
-xsink col vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
+xsink col vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1 ; column current, 5 uA
 .ends
 
 * replica reset channel on the node where pd settles
 .subckt otter_bias_gend node raw gate vbp_ptat boost vdda vssa
 * g_end kT/q per pixel channel, three steps down from the ptat reference
-xstep1 step1 vbp_ptat vdda vdda sg13_hv_pmos w=8u l=20u ng=1
-xsink1 step1 step1 vssa vssa sg13_hv_nmos w=4u l=2u ng=1
-xstep2 step2 step1 vssa vssa sg13_hv_nmos w=4u l=20u ng=1
-xsource2 step2 step2 vdda vdda sg13_hv_pmos w=8u l=2u ng=1
+xstep1 step1 vbp_ptat vdda vdda sg13_hv_pmos w=8u l=20u ng=1 ; a tenth of the ptat unit
+xsink1 step1 step1 vssa vssa sg13_hv_nmos w=4u l=2u ng=1 ; diode of the second step
+xstep2 step2 step1 vssa vssa sg13_hv_nmos w=4u l=20u ng=1 ; a tenth again
+xsource2 step2 step2 vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; diode of the last step
 * l 25u puts g_end near 5 nS at tt, fast enough for the dwell of a 5 us row at ss_cold
 xstep3 raw step2 vdda vdda sg13_hv_pmos w=2u l=25u ng=1
 * start-up boost, about 0.5 uA through the step2 diode, so about 10 nA into raw
@@ -57,11 +57,11 @@ xout_cap out vssa cap_cmim w=26u l=26u
 * follower of the taper replica's drain, drives the replica gates
 * small input pair, because its gate capacitance couples the tail's swing into the drain
 .subckt otter_bias_taper_amp inp out vbn vdda vssa
-xtail tail vbn vssa vssa sg13_hv_nmos w=2u l=4u ng=1
+xtail tail vbn vssa vssa sg13_hv_nmos w=2u l=4u ng=1 ; 0.5 uA
 xinp mirror inp tail vssa sg13_hv_nmos w=1u l=1u ng=1
-xinn out out tail vssa sg13_hv_nmos w=1u l=1u ng=1
+xinn out out tail vssa sg13_hv_nmos w=1u l=1u ng=1 ; matched to xinp
 xdiode mirror mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1
-xload out mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xload out mirror vdda vdda sg13_hv_pmos w=2u l=4u ng=1 ; matched to xdiode
 .ends
 
 * unity-gain buffer for rdref, the far end of the reset ota's r_z
@@ -79,32 +79,32 @@ xout_cap out vssa cap_cmim w=25.82u l=25.82u ; 1 pF
 
 .subckt otter_bias ibias vpix_rst vref_rst vtaper rdref vbn vbp vbp_ptat vcasn vcasp startup vdda vssa
 * reference, 1 uA in
-xref ibias ibias vssa vssa sg13_hv_nmos w=4u l=4u ng=1
+xref ibias ibias vssa vssa sg13_hv_nmos w=4u l=4u ng=1 ; long, for matching to every nmos copy
 
 * vbp, vbn, vcasn, vcasp
-xleg1 vbp ibias vssa vssa sg13_hv_nmos w=4u l=4u ng=1
-xvbp vbp vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1
-xleg2 vbn vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1
-xvbn vbn vbn vssa vssa sg13_hv_nmos w=4u l=4u ng=1
-xleg3 vcasn vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1
-xvcasn vcasn vcasn vssa vssa sg13_hv_nmos w=1u l=2u ng=1
-xleg4 vcasp vbn vssa vssa sg13_hv_nmos w=4u l=4u ng=1
-xvcasp vcasp vcasp vdda vdda sg13_hv_pmos w=2u l=2u ng=1
+xleg1 vbp ibias vssa vssa sg13_hv_nmos w=4u l=4u ng=1 ; 1 uA into the pmos reference
+xvbp vbp vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; unit of the amplifier tail and hold loads
+xleg2 vbn vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; 1 uA back down for vbn
+xvbn vbn vbn vssa vssa sg13_hv_nmos w=4u l=4u ng=1 ; unit of every sink, the column source's too
+xleg3 vcasn vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; 1 uA for vcasn
+xvcasn vcasn vcasn vssa vssa sg13_hv_nmos w=1u l=2u ng=1 ; half the w/l of xvbn, so vcasn sits 0.05 to 0.08 V above vbn and the wide fold cascodes leave the sinks saturated
+xleg4 vcasp vbn vssa vssa sg13_hv_nmos w=4u l=4u ng=1 ; 1 uA for vcasp
+xvcasp vcasp vcasp vdda vdda sg13_hv_pmos w=2u l=2u ng=1 ; a quarter of xvbp's w/l, so the amplifier's wide pmos cascodes leave 0.25 V across its mirror
 
 * ptat current from the delta vgs of a 1:32 weak-inversion pair
 * the wide ratio keeps the log term steady, so gm r_z of the reset ota holds over the resistor corners
-xleg5 ptat_ref vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1
-xptat_unit ptat_ref ptat_ref vssa vssa sg13_hv_nmos w=10u l=2u ng=1
-xptat_wide vbp_ptat ptat_ref ptat_deg vssa sg13_hv_nmos w=320u l=2u ng=32
-xptat_res ptat_deg vssa vssa rppd w=0.5u l=165u b=0
-xvbp_ptat vbp_ptat vbp_ptat vdda vdda sg13_hv_pmos w=8u l=2u ng=1
+xleg5 ptat_ref vbp vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; 1 uA into the unit side
+xptat_unit ptat_ref ptat_ref vssa vssa sg13_hv_nmos w=10u l=2u ng=1 ; weak inversion at 1 uA
+xptat_wide vbp_ptat ptat_ref ptat_deg vssa sg13_hv_nmos w=320u l=2u ng=32 ; 32 units, n ut ln 32 across xptat_res
+xptat_res ptat_deg vssa vssa rppd w=0.5u l=165u b=0 ; 1.3 uA at 27 C, rppd like r_z so gm r_z holds over the resistor corners
+xvbp_ptat vbp_ptat vbp_ptat vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; unit of the reset ota tails and input shifters
 
 * reset reference, vpix_rst less the follower drop
 * this follower is scaled up in area at the pixel's vgs to keep its flicker noise off pd
 * the replica loop follower below stays an exact pixel copy
 xref_follow vdda vpix_rst ref_source vssa sg13_hv_nmos w=4.8u l=2.4u ng=1
-xref_select ref_source vdda vref_rst vssa sg13_hv_nmos w=2u l=0.6u ng=1
-xref_sink vref_rst vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1
+xref_select ref_source vdda vref_rst vssa sg13_hv_nmos w=2u l=0.6u ng=1 ; pixel select copy, fully on
+xref_sink vref_rst vbn vssa vssa sg13_hv_nmos w=20u l=4u ng=1 ; column current, 5 uA
 
 * replica loop, settles where pd settles
 xloop_ota vref_rst loop_col loop_pd vbp_ptat vdda vssa otter_bias_ota
@@ -112,10 +112,10 @@ xloop_follower loop_pd loop_col vbn vdda vssa otter_bias_follower
 
 * power-up window, about 18 us: 250 nA from vbp charges 3 pF past the inverter threshold
 * startup is high through the window and low at any solved operating point, where por sits at vdda
-xpor_source por vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1
-xpor_cap por vssa cap_cmim w=45u l=45u
-xpor_inv_n startup por vssa vssa sg13_hv_nmos w=1u l=2u ng=1
-xpor_inv_p startup por vdda vdda sg13_hv_pmos w=1u l=2u ng=1
+xpor_source por vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ; 250 nA
+xpor_cap por vssa cap_cmim w=45u l=45u ; 3 pF
+xpor_inv_n startup por vssa vssa sg13_hv_nmos w=1u l=2u ng=1 ; long, little crowbar current while por passes the threshold
+xpor_inv_p startup por vdda vdda sg13_hv_pmos w=1u l=2u ng=1 ; long, as xpor_inv_n
 
 * far end of the reset ota's r_z, at the level where rd settles
 xrdref_buffer loop_pd rdref rdref vbn vdda vssa otter_bias_rdref_buffer
