@@ -70,6 +70,7 @@ rrst_loop vtaper rst_loop 500k
 crst_loop rst_loop 0 1p
 ipd_loop 0 pd_loop dc 0 ac 0
 ird_loop 0 rd_loop dc 0 ac 0
+irdref 0 rdref dc 0 ac 0
 
 .control
 * .noise estimates at fixed bias, not periodic-noise results
@@ -93,9 +94,8 @@ let g_shift = gm_shift + @n.xota.xshift_n.nsg13_hv_pmos[gds] + @n.xota.xsource_n
 let ota_gm = @n.xota.xinn.nsg13_hv_pmos[gm] * gm_shift / g_shift
 let ota_gout = @n.xota.xinn.nsg13_hv_pmos[gds] + @n.xota.xload.nsg13_hv_nmos[gds]
 let r_z = @n.xota.xrz.nr1[r_ac]
-let c_z = @c.xota.xcz.c1[capacitance]
 let hold_c = @c.xhold.xcg.c1[capacitance]
-wrdata model_op.dat vdd_v pd_v col_v pd_loop_v rst_loop_v follower_gm follower_id follower_cox sink_gm filter_r g_end ota_gm ota_gout r_z c_z hold_c
+wrdata model_op.dat vdd_v pd_v col_v pd_loop_v rst_loop_v follower_gm follower_id follower_cox sink_gm filter_r g_end ota_gm ota_gout r_z hold_c
 * the bench script puts the readings of the az switches and the C_s and C_f units here, by their netlist names
 @AMPLIFIER_READINGS@
 
@@ -132,7 +132,7 @@ ac dec 20 1 1g
 wrdata model_ota_ac.dat v(rd_loop)
 alter vota_in acmag = 0
 
-* reset loop: pd and rd capacitance from 1 A injected
+* reset loop: pd and rd capacitance, and the rdref buffer's output impedance, from 1 A injected
 alter ipd_loop acmag = 1
 ac dec 20 1k 1g
 wrdata model_pd_loop_ac.dat v(pd_loop)
@@ -141,6 +141,10 @@ alter ird_loop acmag = 1
 ac dec 20 1k 1g
 wrdata model_rd_loop_ac.dat v(rd_loop)
 alter ird_loop acmag = 0
+alter irdref acmag = 1
+ac dec 20 1 1g
+wrdata model_rdref_ac.dat v(rdref)
+alter irdref acmag = 0
 
 * device densities, the last argument asks for every device's own
 alter vpd acmag = 1
@@ -154,6 +158,9 @@ wrdata model_amp_noise.dat all
 noise v(rd_loop) vota_in dec 20 1 1g 1
 setplot previous
 wrdata model_ota_noise.dat all
+noise v(rdref) vota_in dec 20 1 1g 1
+setplot previous
+wrdata model_rdref_noise.dat all
 
 * bias line densities
 noise v(vbn) vpd dec 20 1 1g

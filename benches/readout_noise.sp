@@ -65,6 +65,11 @@ let supply_v = v(vdda)
 set gate_on = "$&gate_on_v"
 set supply = "$&supply_v"
 
+* the hold capacitors at this corner, for their kT/C
+let hold_ref_c = @c.xhold.xcr.c1[capacitance]
+let hold_sig_c = @c.xhold.xcg.c1[capacitance]
+wrdata readout_noise_op.dat hold_ref_c hold_sig_c
+
 * amplifying phase, az and hold_ref open and hold_sig tracking
 alter vhold_sig dc = $gate_on
 alter vhold_sig_b dc = $supply

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -10,28 +9,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from model.measure import (BOLTZMANN, MeasureError, channel_charge_rms, column, figure, node_capacitance,
                            noise_rms, read_table, run_dir)
+from model.spice import environment, simulate, subcircuit
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "reset_noise.sp")
 
 # pd as the reset channel sees it, read above the column pole where the hard reset's noise lies
 CAP_AT = 100e6
 LIMITS = {"10ghz": 1e10, "1thz": 1e12, "1phz": 1e15}
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
-def subcircuit(text, name):
-    """Lines of one .subckt, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", joined, re.M | re.S | re.I)
-    if not match:
-        raise MeasureError(f"no subcircuit {name} in the netlist")
-    return match.group(0).splitlines()
 
 
 def probe_pixel(netlist):
@@ -71,17 +55,6 @@ def write_deck(folder):
         handle.write(".include probe_pixel.spice\n")
         handle.write(body)
     return path
-
-
-def simulate(folder, deck):
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=900)
-    with open(os.path.join(folder, "ngspice.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see ngspice.log")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
-            raise MeasureError(f"ngspice: {line.strip()}")
 
 
 def scalar(table, name):

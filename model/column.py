@@ -136,7 +136,7 @@ def readout_shares(params, period, temp_k):
     """Variance of each group of the readout chain, referred to pd, high range.
 
     The chain is sampled twice, so every term before the hold switches goes through |2 sin(pi f T)|^2.
-    The hold followers add their noise once after sampling, and each 1 pF hold capacitor its kT/C.
+    The hold followers add their noise once after sampling, and each hold capacitor its kT/C at hold_c.
     """
     freq = readout_grid(period)
     ds = ds_power(freq, period)
@@ -205,10 +205,11 @@ def closed_loop_gain(cap_ratio, parasitic_ratio, a0):
 
 # reset noise
 
-def lag_impedance(freq, r_out, c_rd, r_z, c_z):
-    """rd to ground: the OTA's output resistance, C_rd, and R_z in series with C_z."""
+def flat_impedance(freq, r_out, c_rd, r_z, r_buf):
+    """rd to ground: the OTA's output resistance, C_rd, and R_z in series with the rdref buffer's
+    output resistance R_buf. It is flat at R_out || (R_z + R_buf) up to the rd pole, set by C_rd."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    return 1 / (1 / r_out + s * c_rd + 1 / (r_z + 1 / (s * c_z)))
+    return 1 / (1 / r_out + s * c_rd + 1 / (r_z + r_buf))
 
 
 def reset_loop_gain(freq, gm, g_sf, col_pole, z_rd):
@@ -239,12 +240,15 @@ def reset_grid(low=1.0, high=1e12, per_decade=200):
 def reset_noise_ratio(params, temp_k, g_end=None, parts=False):
     """Feedback-reset noise at pd over kT/C of the node, integrated from 1 Hz to 1 THz.
 
-    The loop is taken as linear at the final taper bias with the reset channel at zero drain-source
-    voltage, and the sources at the loop's input (follower, column source, OTA, vref_rst) as uncorrelated.
+    rd is loaded by the flat network of flat_impedance, so that from dc to the rd pole the loop gain is
+    A = gm (R_z + R_buf) G_sf, the OTA's output resistance lying far above R_z + R_buf. The loop is taken
+    as linear at the final taper bias with the reset channel at zero drain-source voltage, and the sources
+    at the loop's input (follower, column source, OTA, vref_rst) and at rdref (R_z, rdref buffer) as
+    uncorrelated.
     """
     freq = reset_grid()
     g_end = params["g_end"] if g_end is None else g_end
-    z_rd = lag_impedance(freq, params["ota_r_out"], params["c_rd"], params["r_z"], params["c_z"])
+    z_rd = flat_impedance(freq, params["ota_r_out"], params["c_rd"], params["r_z"], params["r_buf"])
     loop = reset_loop_gain(freq, params["ota_gm"], params["g_sf"], params["col_pole"], z_rd)
 
     # gate-side sources: follower and column source, and the OTA input and vref_rst through the follower gain
@@ -253,9 +257,11 @@ def reset_noise_ratio(params, temp_k, g_end=None, parts=False):
              + (white_flicker(freq, params["ota_white"], params["ota_corner"], params["ota_slope"])
                 + white_flicker(freq, params["vref_white"], params["vref_corner"], params["vref_slope"])) / params["g_sf"] ** 2)
 
-    # R_z's own noise at rd, divided between its branch and the rest of rd's load
-    branch = params["r_z"] + 1 / (2j * np.pi * freq * params["c_z"])
-    drain = 4 * BOLTZMANN * temp_k * params["r_z"] * np.abs(z_rd / branch) ** 2
+    # R_z's own noise and the rdref buffer's output noise lie in series with R_z + R_buf,
+    # and reach rd divided between that branch and the rest of rd's load
+    branch = params["r_z"] + params["r_buf"]
+    rdref = white_flicker(freq, params["rdref_white"], params["rdref_corner"], params["rdref_slope"])
+    drain = (4 * BOLTZMANN * temp_k * params["r_z"] + rdref) * np.abs(z_rd / branch) ** 2
 
     channel, from_gate, from_drain = reset_node_power(freq, g_end, params["c_node"], loop, temp_k, error, drain)
     hard = ktc_variance(params["c_node"], temp_k)

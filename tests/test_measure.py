@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import measure
+from model import measure, readout
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -271,7 +271,7 @@ def test_crossings_tell_rising_from_falling():
 
 
 def test_noise_density_file_must_be_whole(tmp_path):
-    bench = load_bench_script("readout_noise")
+    bench = readout
     with pytest.raises(measure.MeasureError, match="no such file"):
         bench.read_densities(tmp_path / "absent.dat")
     path = tmp_path / "density.dat"

@@ -1,13 +1,9 @@
-import importlib.util
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
-from model import column
-
-ROOT = pathlib.Path(__file__).parent.parent
+from model import column, readout
 
 
 # kT/C
@@ -112,10 +108,29 @@ def test_gate_noise_is_followed_inside_the_loop():
     assert column.integrate(freq, gate) == pytest.approx(1e-16 * (loop / (1 + loop)) ** 2 * math.pi / 2 * pole, rel=0.01)
 
 
-def test_lag_impedance_ends():
-    z = column.lag_impedance(np.array([1e-3, 1e12]), 30e6, 0.5e-12, 300e3, 8e-12)
-    assert abs(z[0]) == pytest.approx(30e6, rel=1e-3)
-    assert abs(z[1]) == pytest.approx(1 / (2 * math.pi * 1e12 * 0.5e-12), rel=1e-3)
+def test_flat_impedance_is_r_out_parallel_to_r_z_and_r_buf_at_dc():
+    r_out, c_rd, r_z, r_buf = 30e6, 0.5e-12, 280e3, 10e3
+    z = column.flat_impedance(np.array([1e-3, 1.0, 1e3]), r_out, c_rd, r_z, r_buf)
+    flat = 1 / (1 / r_out + 1 / (r_z + r_buf))
+    assert np.abs(z) == pytest.approx(flat, rel=1e-6)
+    assert np.angle(z[0]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_flat_impedance_rolls_off_on_c_rd():
+    r_out, c_rd, r_z, r_buf = 30e6, 0.5e-12, 280e3, 10e3
+    flat = 1 / (1 / r_out + 1 / (r_z + r_buf))
+    pole = 1 / (2 * math.pi * flat * c_rd)
+    z = column.flat_impedance(np.array([pole, 1e10, 1e12]), r_out, c_rd, r_z, r_buf)
+    assert abs(z[0]) == pytest.approx(flat / math.sqrt(2), rel=1e-9)
+    for freq, value in zip((1e10, 1e12), z[1:]):
+        assert abs(value) == pytest.approx(1 / (2 * math.pi * freq * c_rd), rel=1e-3)
+
+
+def test_r_buf_adds_to_r_z_in_the_loop_gain():
+    # A = gm (R_z + R_buf) G_sf from dc to the rd pole, the OTA's output resistance far above
+    z = column.flat_impedance(np.array([1.0]), 1e15, 0.5e-12, 280e3, 10e3)
+    loop = column.reset_loop_gain(np.array([1.0]), 14e-6, 0.8, 1e9, z)
+    assert abs(loop[0]) == pytest.approx(14e-6 * 290e3 * 0.8, rel=1e-6)
 
 
 # telegraph noise
@@ -201,13 +216,6 @@ def test_spread_counts_are_poisson_and_raise_the_tail():
 
 # az switch of the drawn or the schematic amplifier
 
-def bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 DRAWN = """.subckt otter_dsamp col out vcm az az_b range range_b vbn vbp vcasn vcasp vdda vssa
 X18 inn col cap_cmim l=8.165u w=8.165u
 X21 inn az out vssa sg13_hv_nmos w=1u l=0.6u
@@ -219,18 +227,28 @@ X5 range_node range_b inn vssa sg13_hv_nmos w=1u l=0.6u
 
 
 def test_az_switches_are_found_in_a_drawn_netlist():
-    readout_noise = bench("readout_noise")
-    assert readout_noise.az_switches(DRAWN) == {"x21", "x73"}
-    assert readout_noise.group_of("n.xamp.x21.nsg13_hv_nmos", {"x21"}) == "bench"
-    assert readout_noise.group_of("n.xamp.x5.nsg13_hv_nmos", {"x21"}) == "amp"
+    assert readout.az_switches(DRAWN) == {"x21", "x73"}
+    assert readout.group_of("n.xamp.x21.nsg13_hv_nmos", {"x21"}) == "bench"
+    assert readout.group_of("n.xamp.x5.nsg13_hv_nmos", {"x21"}) == "amp"
 
 
 def test_missing_az_switch_fails():
-    readout_noise = bench("readout_noise")
     with pytest.raises(Exception, match="az switch"):
-        readout_noise.az_switches(DRAWN.replace(" az out", " range out").replace(" az_b out", " range out"))
+        readout.az_switches(DRAWN.replace(" az out", " range out").replace(" az_b out", " range out"))
     with pytest.raises(Exception, match="otter_dsamp"):
-        readout_noise.az_switches(DRAWN.replace("otter_dsamp", "otter_other"))
+        readout.az_switches(DRAWN.replace("otter_dsamp", "otter_other"))
+
+
+def test_hold_capacitors_are_read_from_the_deck(tmp_path):
+    path = tmp_path / "readout_noise_op.dat"
+    path.write_text(" hold_ref_c hold_sig_c\n 1.1e-12 1.09e-12\n")
+    assert readout.hold_capacitances(tmp_path) == pytest.approx([1.1e-12, 1.09e-12])
+    path.write_text(" hold_ref_c hold_sig_c\n 1.1e-12 1e-15\n")
+    with pytest.raises(Exception, match="not near 1 pF"):
+        readout.hold_capacitances(tmp_path)
+    path.write_text(" hold_ref_c\n 1.1e-12\n")
+    with pytest.raises(Exception, match="hold_sig_c"):
+        readout.hold_capacitances(tmp_path)
 
 
 # readout shares of a chain with one pole

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import re
@@ -6,26 +5,14 @@ import sys
 
 import numpy as np
 
-# this script shares its name with the model package, so its own folder leaves the path
 BENCHES = os.path.dirname(os.path.abspath(__file__))
-sys.path[:] = [entry for entry in sys.path if os.path.abspath(entry or ".") != BENCHES]
 sys.path.insert(0, os.path.dirname(BENCHES))
 
 from model import column
 from model.measure import (MeasureError, column as vector, figure, node_capacitance, pole_frequency,
                            read_table, run_dir)
-
-
-def bench_module(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(BENCHES, f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-readout_noise = bench_module("readout_noise")
-reset_noise = bench_module("reset_noise")
-environment, simulate, subcircuit = reset_noise.environment, reset_noise.simulate, reset_noise.subcircuit
+from model.readout import az_switches, device_totals, estimate, read_densities, sample_times
+from model.spice import environment, simulate, subcircuit
 
 DECK = os.path.join(BENCHES, "model.sp")
 TRANSISTOR_DECK = os.path.join(BENCHES, "readout_noise.sp")
@@ -65,7 +52,7 @@ def instances(netlist, cell):
 
 def amplifier_devices(netlist):
     """The az switches and the C_s and C_f units of otter_dsamp, drawn or schematic."""
-    switch_names = readout_noise.az_switches(netlist)
+    switch_names = az_switches(netlist)
     switches, c_s, c_f = [], [], []
     for name, nodes, model, _ in instances(netlist, "otter_dsamp"):
         if name in switch_names:
@@ -180,8 +167,8 @@ def interpolated(freq, response):
 
 def device_power(folder, name, prefixes, exclude=()):
     """Summed power density at the noise output of the devices whose names start with a prefix."""
-    table = readout_noise.read_densities(os.path.join(folder, name))
-    totals = readout_noise.device_totals(table)
+    table = read_densities(os.path.join(folder, name))
+    totals = device_totals(table)
     chosen = [device for device in totals if device.startswith(prefixes) and device not in exclude]
     if not chosen:
         raise MeasureError(f"{name}: no device under {', '.join(prefixes)}")
@@ -306,7 +293,11 @@ def block_parameters(folder, netlist, temp_k):
     params["ota_gm"] = op["ota_gm"]
     params["ota_r_out"] = 1 / op["ota_gout"]
     params["r_z"] = op["r_z"]
-    params["c_z"] = op["c_z"]
+
+    # R_buf as the rdref buffer's output impedance at 1 kHz, read with 1 A into rdref as in the reset_loop
+    # bench; the R_z branch in parallel reads it a few percent low, under 0.1% of R_z + R_buf
+    table = read_table(os.path.join(folder, "model_rdref_ac.dat"))
+    params["r_buf"] = float(np.interp(1e3, np.real(table["frequency"]), np.abs(vector(table, "v(rdref)"))))
     table = read_table(os.path.join(folder, "model_pd_loop_ac.dat"))
     params["c_node"] = node_capacitance(np.real(table["frequency"]), vector(table, "v(pd_loop)"), 100e6)
     table = read_table(os.path.join(folder, "model_rd_loop_ac.dat"))
@@ -317,6 +308,11 @@ def block_parameters(folder, netlist, temp_k):
     fitted("reset OTA", ota_freq, ota_power / referred, OTA_BAND, params, "ota")
     vref_freq, vref_power = line_power(folder, "model_vref_noise.dat")
     fitted("vref_rst", vref_freq, vref_power, OTA_BAND, params, "vref")
+
+    # the rdref buffer's output noise: what the bias block's devices put on rdref. The reset loop's
+    # own devices reach rdref only back through R_z and are counted where they are.
+    rdref_freq, rdref_power = device_power(folder, "model_rdref_noise.dat", ("n.xbias.",))
+    fitted("rdref", rdref_freq, rdref_power, OTA_BAND, params, "rdref")
 
     # telegraph traps and offsets of the pixel follower
     params["cox_area"] = op["follower_cox"]
@@ -344,10 +340,10 @@ def main():
     transistor_folder = os.path.join(folder, "transistor")
     os.makedirs(transistor_folder, exist_ok=True)
     simulate(transistor_folder, write_deck(TRANSISTOR_DECK, os.path.join(transistor_folder, "readout_noise_run.sp")))
-    transistor = readout_noise.estimate(transistor_folder, temp_c, netlist)
+    transistor = estimate(transistor_folder, temp_c, netlist)
 
     params = block_parameters(folder, netlist, temp_k)
-    period, params["settle_time"] = readout_noise.sample_times()
+    period, params["settle_time"] = sample_times()
 
     # readout chain
     shares = column.readout_shares(params, period, temp_k)
@@ -414,7 +410,7 @@ def main():
 
 def print_parameters(params):
     """Fitted parameters: densities in nV/rtHz, poles in kHz."""
-    for name in ("pixel", "sink", "amp", "hold", "vbn", "vbp", "ota", "vref"):
+    for name in ("pixel", "sink", "amp", "hold", "vbn", "vbp", "ota", "vref", "rdref"):
         figure(f"{name}_white_nv", 1e9 * math.sqrt(params[f"{name}_white"]))
         figure(f"{name}_corner_khz", 1e-3 * params[f"{name}_corner"])
         figure(f"{name}_slope", params[f"{name}_slope"])
@@ -433,7 +429,7 @@ def print_parameters(params):
     figure("ota_gm_us", 1e6 * params["ota_gm"])
     figure("ota_r_out_mohm", 1e-6 * params["ota_r_out"])
     figure("r_z_kohm", 1e-3 * params["r_z"])
-    figure("c_z_pf", 1e12 * params["c_z"])
+    figure("r_buf_kohm", 1e-3 * params["r_buf"])
     figure("c_rd_pf", 1e12 * params["c_rd"])
     figure("c_node_ff", 1e15 * params["c_node"])
     figure("follower_cox_ff", 1e15 * params["cox_area"])

@@ -139,7 +139,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | benches/ | ngspice decks, one per sign-off figure, and their post scripts |
 | layout/ | the drawing script of otter_dsamp, its picture script and the own rule check |
 | crossings/ | configuration and scripts of the crossing and convergence runs outside CI |
-| model/ | the Python noise and gain model (column.py), measurement code (noise integration, reset channel charge, loop gain, INL, held reads, power) and the Icarus runner |
+| model/ | the Python noise and gain model (column.py), measurement code (noise integration, reset channel charge, loop gain, INL, held reads, power), the helpers that benches share (readout.py, spice.py) and the Icarus runner |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | pytest, test circuits in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, design failures, layout, crossings and convergence reports, the results and plot scripts |
