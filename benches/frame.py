@@ -36,6 +36,7 @@ def main():
         raise MeasureError(f"frame.dat: {rows} rows started, {len(sig_open)} read, {len(valid_rise)} valid")
 
     errors, col_low, pd_error, rd_margin, ota_margin, hold_margin, vtaper_error = [], [], [], [], [], [], []
+    levels = {True: [], False: []}
     for row in range(PRIMING_ROWS, rows):
         # valid stays high after the last row, so a window is 400 ns long at most
         start = valid_rise[row]
@@ -49,6 +50,12 @@ def main():
         expected = GAIN[high_range] * (reset - signal)
         held = held_read(time, wave["out_ref"] - wave["out_sig"], start + 20e-9, stop - 20e-9)
         errors.append(100.0 * abs(held - expected) / FULL_SCALE[high_range])
+
+        # absolute output levels, for the ADC's input range
+        # both outputs move together by a few mV in the window, so only their difference is held to 0.2 mV
+        out_ref = held_read(time, wave["out_ref"], start + 20e-9, stop - 20e-9, drift_limit=10e-3)
+        out_sig = held_read(time, wave["out_sig"], start + 20e-9, stop - 20e-9, drift_limit=10e-3)
+        levels[high_range].append((abs(held), out_ref, out_sig))
 
         # headroom over the read, from the signal phase to hold_sig opening
         read = (time >= ref_track[row]) & (time <= sig_open[row])
@@ -79,6 +86,15 @@ def main():
     power = average_power_uw(time[span], wave["power"][span])
 
     figure("read_error_pct", worst(errors, lower_is_worse=False))
+
+    # levels of the darkest read in each range, and out_sig where the range reaches full scale
+    for high_range, name in ((True, "high"), (False, "low")):
+        if not levels[high_range]:
+            raise MeasureError(f"frame.dat: no read in the {name} range")
+        _, out_ref, out_sig = min(levels[high_range])
+        figure(f"out_ref_{name}_v", out_ref)
+        figure(f"out_sig_dark_{name}_v", out_sig)
+        figure(f"out_sig_full_{name}_v", out_sig - FULL_SCALE[high_range])
     figure("power_uw", power)
     figure("col_min_v", worst(col_low))
     figure("pd_error_mv", max(pd_error, key=abs))

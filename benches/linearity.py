@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+from model.column import CHARGE
 from model.measure import MeasureError, best_fit_inl_pct, column, crossings, figure, held_read, read_table, run_dir, sample_at
 
 PRIMING_ROWS = 2
@@ -41,6 +42,12 @@ def main():
     pd = column(table, "pd")
     swing = sample_at(time, pd, rows[-1] - 160e-9)[0] - sample_at(time, pd, rows[-1])[0]
 
+    # conversion gain from the same exposure's charge
+    pulse = (time >= rows[-1] - 160e-9) & (time <= rows[-1])
+    electrons = abs(np.trapezoid(column(table, "light")[pulse], time[pulse])) / CHARGE
+    if electrons < 1e3:
+        raise MeasureError(f"linearity.dat: the brightest exposure carries {electrons:.3g} electrons")
+
     # referred to pd, the 0.5 V swing spans the output's own swing, follower gain included
     # the reads go to a table for the datasheet's plot
     np.savetxt(os.path.join(run_dir(), "linearity_reads.dat"), np.column_stack([EXPOSURES, output]),
@@ -48,6 +55,9 @@ def main():
     figure("inl_pct", best_fit_inl_pct(EXPOSURES, output, abs(output[-1] - output[0])))
     figure("output_swing_v", output[-1] - output[0])
     figure("pd_swing_v", swing)
+    figure("full_well_ke", electrons / 1e3)
+    figure("conversion_gain_uv", 1e6 * swing / electrons)
+    figure("output_gain_uv", 1e6 * abs(output[-1] - output[0]) / electrons)
 
 
 if __name__ == "__main__":

@@ -30,7 +30,9 @@ xcref out_ref 0 cap_cmim w=25.82u l=25.82u
 xcsig out_sig 0 cap_cmim w=25.82u l=25.82u
 
 * two dark priming rows, then exposures of 0 to 10 tenths of i_full in the deselect before each row
-iph pd 0 pwl(0 0
+* vlight carries the photocurrent, so that the charge of each exposure is read back
+vlight pd light dc 0
+iph light 0 pwl(0 0
 + {t0+2*row-150n} 0 {t0+2*row-130n} {0*i_full} {t0+2*row-40n} {0*i_full} {t0+2*row-20n} 0
 + {t0+3*row-150n} 0 {t0+3*row-130n} {0.1*i_full} {t0+3*row-40n} {0.1*i_full} {t0+3*row-20n} 0
 + {t0+4*row-150n} 0 {t0+4*row-130n} {0.2*i_full} {t0+4*row-40n} {0.2*i_full} {t0+4*row-20n} 0
@@ -67,7 +69,7 @@ xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driv
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_ref) v(out_sig) v(col) v(pd) v(row_sel_l) v(valid_a) v(range_l)
+save v(out_ref) v(out_sig) v(col) v(pd) v(row_sel_l) v(valid_a) v(range_l) i(vlight)
 tran 10n 65.6u
 let held = v(out_ref) - v(out_sig)
 let col = v(col)
@@ -75,6 +77,7 @@ let pd = v(pd)
 let row_sel_l = v(row_sel_l)
 let valid_a = v(valid_a)
 let range_l = v(range_l)
-wrdata linearity.dat held col pd row_sel_l valid_a range_l
+let light = i(vlight)
+wrdata linearity.dat held col pd row_sel_l valid_a range_l light
 .endc
 .end

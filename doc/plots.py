@@ -45,6 +45,36 @@ def frame_plot(spec):
     plt.close(figure)
 
 
+def row_timing_plot(spec):
+    table = read_table(os.path.join(spec, "frame", "tt", "frame.dat"))
+    time = table["time"]
+    starts = time[1:][np.diff((table["row_sel_l"] > 0.5 * np.max(table["row_sel_l"])).astype(int)) > 0]
+    if len(starts) < 5:
+        raise SystemExit("frame.dat: fewer than five rows")
+
+    # the dark high-range row, from its start to the next row's
+    span = (time >= starts[3] - 100e-9) & (time <= starts[4] + 400e-9)
+    cycles = (time[span] - starts[3]) / 50e-9
+    lines = [("sel", table["sel"] / np.max(table["sel"])), ("rst", table["rst"] / np.max(table["sel"])),
+             ("az", table["az_l"] / np.max(table["az_l"])), ("hold_ref", table["hold_ref_l"] / np.max(table["hold_ref_l"])),
+             ("hold_sig", table["hold_sig_l"] / np.max(table["hold_sig_l"])), ("valid", table["valid_a"] / np.max(table["valid_a"]))]
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for index, (name, wave) in enumerate(lines):
+        offset = 1.5 * (len(lines) - 1 - index)
+        axis.plot(cycles, offset + wave[span], color="C0" if index < 2 else "C1")
+        axis.text(-8, offset + 0.3, name, ha="right", fontsize=8)
+    for cycle in (4, 13, 14, 20, 24, 76, 96, 98, 100):
+        axis.axvline(cycle, color="0.85", linewidth=0.6, zorder=0)
+    axis.set_xticks([0, 4, 13, 20, 24, 76, 96])
+    axis.set_yticks([])
+    axis.set_xlim(-20, cycles[-1])
+    axis.set_xlabel("20 MHz cycles from the row start")
+    axis.set_title("One 5 us row at tt (frame bench): sel and rst at vdda, logic phases at 1.2 V", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "row_timing_tt.png"), dpi=90)
+    plt.close(figure)
+
+
 def reset_loop_plot(spec):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
@@ -153,6 +183,7 @@ def main():
         sys.exit(__doc__.strip())
     spec = sys.argv[1]
     frame_plot(spec)
+    row_timing_plot(spec)
     reset_loop_plot(spec)
     gain_inl_plot(spec)
     reset_gend_plot(spec)

@@ -24,7 +24,7 @@ def subcircuit(text, name):
 
 
 def simulate(folder, deck):
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=900)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "ngspice.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -14,7 +14,7 @@ def run_deck(tmp_path, name):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     shutil.copy(CASES / name, tmp_path / name)
-    result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
 

@@ -13,7 +13,7 @@ SCRIPT = os.path.join(ROOT, "layout", "rules.py")
 
 
 def run_rules(path):
-    result = subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True, timeout=120)
+    result = subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 

@@ -1,17 +1,17 @@
 # OTTER-Column
 
-OTTER-Column is a low-noise pixel column readout IP for IHP SG13G2. One 3T photodiode pixel is reset by a feedback loop through its column and a five-transistor reset OTA, while the row driver tapers the reset gate, so that the loop suppresses the reset noise before the switch opens. A switched-capacitor double-sampling amplifier with gains of 4 and 1 forms reset minus signal, and a hold stage presents it to an external ADC as a held differential voltage. A SystemVerilog sequencer times each row, and level shifters turn its 1.2 V phases into switch clocks at the 3.3 V analog supply. Every analog device is sg13_hv and every capacitor is cap_cmim.
+OTTER-Column is a low-noise pixel column readout IP for IHP SG13G2. One 3T photodiode pixel is reset by a feedback loop through its column and a reset OTA (a five-transistor core with level-shifted inputs), while the row driver tapers the reset gate, so that the loop suppresses the reset noise before the switch opens. The OTA's load R_z returns to a buffered copy of the level where the pixel settles, so the loop gain is flat and the loop keeps no state from row to row. A switched-capacitor double-sampling amplifier with gains of 4 and 1 forms reset minus signal, and a hold stage presents it to an external ADC as a held differential voltage. A SystemVerilog sequencer times each row, and level shifters turn its 1.2 V phases into switch clocks at the 3.3 V analog supply. Every analog device is sg13_hv and every capacitor is cap_cmim.
 
 ```
- vpix_rst -> [otter_bias: mirrors, PTAT, replica follower, replica loop, vtaper buffer] -> vref_rst, vtaper, bias lines
+ vpix_rst -> [otter_bias: mirrors, PTAT, replica follower, replica loop, vtaper and rdref buffers] -> vref_rst, vtaper, rdref, bias lines
                    |                                                     ^ ibias (1 uA)
                 vref_rst                                  vcm (1.6 V)
                    |                                        |
-   rd  +-C_rd, R_z+C_z-[otter_rst_ota]<-- col --+--[Cs]---+--[otter_dsamp]--+--[otter_hold]--> out_ref
-   |   |   (lag hold on lag_en)                  |         |  Cf x1 / x4      |                  out_sig
- [otter_pixel]  pd                          [otter_colsrc] az, range          hold_ref, hold_sig
+   rd  +-C_rd--R_z to rdref-[otter_rst_ota]<-- col --+--[Cs]---+--[otter_dsamp]--+--[otter_hold]--> out_ref
+   |                                                  |         |  Cf x1 / x4      |                  out_sig
+ [otter_pixel]  pd                               [otter_colsrc] az, range          hold_ref, hold_sig
    |   sel, rst (row driver; rst tapers to vtaper)
- clk, start, row_long, range -> [otter_seq] -> kit buffers -> [otter_lvlshift] x5 -> az, hold_ref, hold_sig, range, lag_en
+ clk, start, row_long, range -> [otter_seq] -> kit buffers -> [otter_lvlshift] x4 -> az, hold_ref, hold_sig, range
 ```
 
 ## Results
