@@ -84,13 +84,15 @@ xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driv
 * KLU, because the default sparse solver lets the floating hold nodes wander in a valid window
 .options klu
 
+* every column source is 0 V at t = 0, where the hold capacitors float behind switches that are off,
+* so their level is stated for the operating point
+.ic v(xcol.xhold.held_ref)=0 v(xcol.xhold.held_sig)=0
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out_ref) v(out_sig) v(valid_a) v(xcol.rdref) v(rdref_ref) v(vtaper) v(vtaper_ref)
-* every source is 0 V at t = 0, so the column starts from all nodes at 0 V; the operating point there
-* is singular (the hold capacitors float behind switches that are off), so uic states it instead
-tran 10n 90.5u uic
+tran 10n 90.5u
 let held = v(out_ref) - v(out_sig)
 let valid = v(valid_a)
 let rdref = v(xcol.rdref)

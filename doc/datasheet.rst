@@ -1,7 +1,7 @@
 OTTER-Column datasheet
 ======================
 
-OTTER-Column is one column of a low-light image sensor on IHP SG13G2. A 3T photodiode pixel is reset by a feedback loop through its column and a five-transistor reset OTA, and its reset gate is tapered so that the loop suppresses the reset noise before the switch opens. A switched-capacitor double-sampling amplifier with gains of 4 and 1 forms reset minus signal, and a hold stage presents it to an external ADC as the held differential voltage out_ref minus out_sig. A SystemVerilog sequencer times each row, and level shifters turn its 1.2 V phases into switch clocks at the analog supply. Every analog device is sg13_hv and every capacitor is cap_cmim.
+OTTER-Column is one column of a low-light image sensor on IHP SG13G2. A 3T photodiode pixel is reset by a feedback loop through its column and a reset OTA, a five-transistor core with level-shifted inputs, and its reset gate is tapered so that the loop suppresses the reset noise before the switch opens. A switched-capacitor double-sampling amplifier with gains of 4 and 1 forms reset minus signal, and a hold stage presents it to an external ADC as the held differential voltage out_ref minus out_sig. A SystemVerilog sequencer times each row, and level shifters turn its 1.2 V phases into switch clocks at the analog supply. Every analog device is sg13_hv and every capacitor is cap_cmim.
 
 Every specified figure is listed under Results with its limit, corners, source (model, schematic or extracted layout) and the run that made it. The figures in the text come from the same sign-off run unless they name another, and they are simulations of the schematic with the drawn amplifier extracted unless they say otherwise.
 
@@ -47,7 +47,7 @@ Operating conditions
      -
      - 2 pF, 0.5 pF
      -
-   * - ADC load on each output
+   * - ADC load on each output, besides the 1 pF inside the IP
      -
      - 1 pF
      -
@@ -79,8 +79,8 @@ The column is the subcircuit otter_column in top/otter_column.spice.
      - column line
    * - out_ref, out_sig
      - output
-     - held reference and signal levels, the pixel value is out_ref minus out_sig
-   * - az_l, hold_ref_l, hold_sig_l, range_l, lag_en_l
+     - held reference and signal levels, the pixel value is out_ref minus out_sig, each with 1 pF to vssa inside otter_hold
+   * - az_l, hold_ref_l, hold_sig_l, range_l
      - input, logic level
      - switch phases from otter_seq, buffered by kit standard cells and level shifted inside
    * - ibias
@@ -118,7 +118,7 @@ otter_seq (rtl/otter_seq.sv) counts cycles of a 20 MHz clock. A row starts when 
    * - row_sel, row_rst, row_taper
      - output
      - row driver phases (below)
-   * - az, hold_ref, hold_sig, range_hi, lag_en
+   * - az, hold_ref, hold_sig, range_hi
      - output
      - column switch phases
    * - busy
@@ -128,7 +128,7 @@ otter_seq (rtl/otter_seq.sv) counts cycles of a 20 MHz clock. A row starts when 
      - output
      - out_ref minus out_sig holds a complete read
 
-While rst_n is asserted every output is in its safe state: az closed, both hold switches open, row lines low, lag_en low, valid low and range_hi low (gain 1). An idle sequencer keeps the same outputs, except that valid and range_hi stay as the last row left them.
+While rst_n is asserted every output is in its safe state: az closed, both hold switches open, row lines low, valid low and range_hi low (gain 1). An idle sequencer keeps the same outputs, except that valid and range_hi stay as the last row left them.
 
 Row timing
 ----------
@@ -150,7 +150,7 @@ Row timing
      -
    * - hard reset
      - 14 to 20
-     - row_rst; lag_en and hold_sig from 14
+     - row_rst; hold_sig from 14
    * - fast taper
      - 20 to 24
      - row_rst and row_taper
@@ -159,7 +159,7 @@ Row timing
      - row_taper
    * - reset level settles
      - 76 to 96
-     - lag_en low
+     -
    * - hold_sig opens
      - 96
      -
@@ -179,18 +179,39 @@ Reading the output
 
 The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5 us rows the window runs from cycle 98 of one row to cycle 6 of the next, 400 ns. valid rises two cycles after hold_sig opens, because the hold followers need about 100 ns to settle within 0.1 mV at ss, -40 C and 3.6 V (linearity bench, schematic). When no row follows, valid stays high until the next row starts. Outside the window out_ref follows the next row's auto-zero level and out_sig the next pixel.
 
+.. figure:: row_timing_tt.png
+
+   One 5 us row at tt, the dark high-range row of the frame bench (schematic with the extracted amplifier, sign-off run named under Results, drawn by doc/plots.py). sel and rst are the row lines at vdda, the other traces are the sequencer's phases at the logic supply.
+
 .. figure:: frame_tt.png
 
    Whole-column read at tt with the sequencer in co-simulation (frame bench, schematic with the extracted amplifier, sign-off run named under Results, drawn by doc/plots.py). The held difference is drawn in colour where valid is high.
 
+Both outputs sit about one Vsg of the hold followers above the amplifier's output, so out_ref rests near vcm plus 0.6 to 0.8 V and out_sig falls below it by the read. Each output already carries 1 pF of cap_cmim to vssa inside otter_hold, which halves the followers' noise bandwidth, and the ADC adds its own load to it. The levels below are those of the darkest read in each range of the frame bench, and out_sig at full scale lies one full-scale output below the dark level (1.0 V in the high range, 0.5 V in the low range, the definitions of the read error). The ADC's input range must hold both outputs over the corners.
+
+.. include:: levels.rst
+
 Reset loop
 ----------
 
-During the reset the loop runs from pd through the pixel follower to col, through the reset OTA to rd and back through the reset transistor to pd, so that col settles at vref_rst and pd at vpix_rst. The row driver then tapers rst to vtaper, where the reset channel's conductance is 4.0 to 6.1 nS over the three corners (reset_loop bench, schematic), and the loop removes most of the channel's noise before the switch opens. The OTA's load at rd is a lag network (R_z, 570 um by 0.5 um of rppd, in series with C_z of 8.4 pF), which keeps the dc gain at rd above 50.9 dB while the loop gain where the pixel pole meets the OTA pole stays between 3.1 and 3.6 (reset_loop bench, schematic, every corner). A switch in the lag branch, closed by lag_en, holds C_z at the settled reset level between resets.
+During the reset the loop runs from pd through the pixel follower to col, through the reset OTA to rd and back through the reset transistor to pd, so that col settles at vref_rst and pd at vpix_rst. The row driver then tapers rst to vtaper, where the reset channel's conductance g_end is 4 to 6 nS over the three corners, and the loop removes most of the channel's noise before the switch opens.
+
+The OTA's load at rd is R_z, 548 um by 0.5 um of rppd, whose far end is rdref. A unity buffer in otter_bias drives rdref from the replica loop's pd, which is the level where rd settles, because the reset channel carries no dc current. The loop gain is therefore flat from dc to the pole of R_z against the 0.5 pF of other pixels' drains at rd, near 1 MHz, at A = gm (R_z + R_buf) G_sf, where R_buf is the buffer's output resistance (8 to 11 kOhm) and G_sf the follower's gain. A lies between 3.1 (ff_hot) and 3.5 (ss_cold), and the loop holds no state from one row to the next, so every row's reset is the same at either row length and for any earlier pixel. At dc the loop corrects pd to within its offsets divided by 1 + A. That error is fixed for each pixel and cancels in the read, because the signal sample of a row is the previous reset of the same pixel less its exposure. Between resets the OTA's whole tail current flows through R_z into the buffer, which holds rd within about 0.4 V of rdref, so every hard reset starts from the same bounded level.
 
 .. figure:: reset_loop_taper.png
 
    Phase margin of the reset loop with the reset gate stepped from vdda to vtaper (reset_loop bench, schematic, sign-off run named under Results, drawn by doc/plots.py).
+
+Image lag
+~~~~~~~~~
+
+A photocurrent that still flows while the pixel is reset must be carried by the reset channel at the end of the taper, so pd settles low by
+
+``dV_pd = I_ph / (g_end (1 + A))``
+
+and the first dark read after a bright row reads G_sf times that amount bright. The read after it is clear. The bench image_lag lights one pixel with 9.3 pA, the current that fills the 0.5 V low range in a 1 ms frame, from before its reset until rst leaves vtaper, and compares the next dark low-range read of a 5 us row with the dark read before the lit row. In a 5 us row the loop has not fully settled when the taper ends, so the reads lie 6 to 14% below the formula. Lag grows with the photocurrent and with 1/g_end, and on the lowest-conductance mismatch sample at ss_cold (about 1.5 nS) the formula gives about 1.1 mV at the output at 9.3 pA. That sample was not simulated with the light on.
+
+.. include:: lag.rst
 
 Readout chain
 -------------
@@ -207,12 +228,26 @@ The column-to-output gain is 3.98 in the high range and 0.999 in the low range, 
 
 The readout-chain noise is referred to pd and covers the pixel follower, the column source, the amplifier, the bias lines, the hold followers, kT/C of both hold capacitors and the part of the az charge that the read does not cancel. It is a .noise estimate at fixed bias, weighted by the double-sampling transfer ``|2 sin(pi f T)|^2`` with T the time from hold_ref opening to hold_sig opening (4.15 us in a 5 us row), and integrated from 1 Hz to 1 GHz, where the last decade holds under 0.2% of the total. ngspice has no periodic noise analysis, so the figure is an estimate. The shares of each group are listed with the results.
 
+Conversion gain and noise in electrons
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conversion gain at pd is taken from the linearity bench, as the pixel swing of its brightest exposure over that exposure's photocharge, read back from the photocurrent source. The readout-chain noise in electrons is the readout_noise figure at pd over the conversion gain. The reset noise in electrons is the noise charge that the feedback reset leaves on pd (reset_noise bench, feedback figure times the node capacitance of its ac reading). A read takes the reset of its own row and, in its signal sample, the reset of the same pixel one frame earlier, so both resets count and the total is ``sqrt(readout^2 + 2 reset^2)``. Telegraph noise of single traps is left out here and given by the noise model's spread.
+
+.. include:: electrons.rst
+
+Offset
+~~~~~~
+
+The untrimmed offset is out_ref minus out_sig at a zero column step, from the gain bench at each corner, and over ten mismatch samples at tt as mean plus and minus three sigma. It arises after the column line, in the amplifier's switches and the hold stage, so it is the same for every pixel of a column and a dark reference of the column removes it.
+
+.. include:: offset.rst
+
 Noise model
 -----------
 
-model/column.py is a Python model of the column's noise and gain. The command bench model (benches/model.py) runs the block simulations it needs at each corner, fits the model's parameters to them, and compares the model's readout-chain noise with the transistor estimate, which it computes in the same run from the readout_noise deck.
+model/column.py is a Python model of the column's noise and gain. The command bench model (benches/model_bench.py) runs the block simulations it needs at each corner, fits the model's parameters to them, and compares the model's readout-chain noise with the transistor estimate, which it computes in the same run from the readout_noise deck.
 
-The block runs are .op, .ac and .noise analyses of the pixel with its column source and 2 pF column load, of the amplifier and hold stage (extracted), of the bias lines vbn and vbp, and of the reset loop at the final taper bias. Each noise density is fitted as S_white (1 + (f_c / f)^n) with the slope n free between 0.5 and 1.5, behind the output pole that shapes it. From these the model takes the follower gain G_sf, the column pole, the amplifier's gain, open-loop gain A0, noise gain and closed-loop pole, the hold pole, the capacitances C_f, C_node and the hold capacitors, and the reset loop's gm, output resistance, R_z, C_z, C_rd and g_end.
+The block runs are .op, .ac and .noise analyses of the pixel with its column source and 2 pF column load, of the amplifier and hold stage (extracted), of the bias lines vbn and vbp, and of the reset loop at the final taper bias. Each noise density is fitted as S_white (1 + (f_c / f)^n) with the slope n free between 0.5 and 1.5, behind the output pole that shapes it. From these the model takes the follower gain G_sf, the column pole, the amplifier's gain, open-loop gain A0, noise gain and closed-loop pole, the hold pole, the capacitances C_f, C_node and the hold capacitors, and the reset loop's gm, output resistance, R_z, the rdref buffer's output resistance R_buf, C_rd and g_end, with the noise density of the rdref line.
 
 The readout-chain noise is the sum of these shares, each referred to pd:
 
@@ -238,7 +273,7 @@ The readout-chain noise is the sum of these shares, each referred to pd:
    * - az charge
      - the noise frozen on the amplifier's input, times the part left unsettled when hold_ref opens
 
-The reset-noise ratio is modelled as the reset channel's noise current 4kT g_end charging C_node, answered by the loop through g_end, so that v_pd = i_n / (j w C_node + g_end (1 + L)), with L = gm Z_rd G_sf through the column pole and Z_rd the OTA's output resistance, C_rd and the lag network. Noise at the follower's gate (follower, column source, OTA input, vref_rst) reaches pd through g_end L, and R_z's own noise through g_end. The loop is taken as linear at the final taper bias and the sources as uncorrelated. The model reads 0.58 to 0.62 against the transistors' 0.57 to 0.60, and falls towards about 0.55 at low g_end, where the channel's own noise is suppressed and the gate noise that the loop copies onto pd is left.
+The reset-noise ratio is modelled as the reset channel's noise current 4kT g_end charging C_node, answered by the loop through g_end, so that v_pd = i_n / (j w C_node + g_end (1 + L)), with L = gm Z_rd G_sf through the column pole. Z_rd is the flat load at rd: the OTA's output resistance, C_rd, and R_z in series with R_buf, read as the buffer's output impedance at 1 kHz. Noise at the follower's gate (follower, column source, OTA input, vref_rst) reaches pd through g_end L. R_z's own noise and the noise of the rdref line, most of it the replica loop's follower passed on by the buffer, lie in series with R_z + R_buf and reach rd through R_z, and pd through g_end. The loop is taken as linear at the final taper bias and the sources as uncorrelated. The model's ratio is listed with the results beside the transistors' figure, and it falls at low g_end, where the channel's own noise is suppressed and the gate noise that the loop copies onto pd is left.
 
 .. figure:: reset_noise_gend.png
 
@@ -256,16 +291,19 @@ The spread is drawn over 4096 columns from a fixed seed: each column gets a Pois
 
 The model agrees with the transistor estimate within 1.5% at every corner (row model_agreement). The largest differences between shares are the bias lines, 4 to 8% low because vbn and vbp come from the same reference leg but are added as uncorrelated, and the amplifier, 3 to 5% high because one closed-loop pole stands in for a steeper roll-off above 3 MHz.
 
-Start-up and priming
---------------------
+Start-up
+--------
 
-The final taper bias is made by a replica of the pixel's reset channel that carries well under 1 nA. otter_bias starts it with a boost through a power-up window of about 18 us, and vtaper lies within 0.4 mV of its settled value at the second row after rst_n, about 40 us after the supplies start to rise (startup testbench, every corner).
+The final taper bias is made by a replica of the pixel's reset channel that carries well under 1 nA. otter_bias starts it with a boost through a power-up window of about 18 us, and through the same window a switch across the column source's gate filter lets the filter follow vbn at once. Without it the 5.8 us filter left the column current drifting through the first rows. The reset loop itself holds no state, so no row needs priming: in the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver) the second row's read lies within 2 mV of the settled read (the mean of rows 9 to 12) at every corner (row startup_second_row), and vtaper lies within 3 mV of a bias block on steady supplies at the second row. The first row after rst_n compares a reset with a pixel level that no reset made, because the bench sets pd to 1.75 V before it, so its read is not a pixel value. The testbench solves its operating point at t = 0 with every column source at 0 V, where the two hold capacitors float behind switches that are off, so their voltage is stated there (.ic at 0 V). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run. doc/crossings.rst gives the same testbench at ss, -40 C, 3.6 V and at ff, 85 C, 3.0 V.
 
-lag_en is low while rst_n is asserted, so the reset OTA's lag capacitor C_z is isolated from rd, which sits at the OTA's upper rail between resets. Through the same power-up window otter_bias drives the lag node to the replica loop's pd level plus 11 to 18 mV, which is where the resets leave it, and C_z then holds that level until the first reset. Between resets and while the sequencer is idle, C_z holds the level of the last reset.
+After a change of row_long every pixel still holds a reset made at the old row length. The reset level does not depend on the row length (rows row_time and two_pixel_dark_shift), so no read needs to be discarded.
 
-The first five rows after rst_n are priming rows and must be discarded. In the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver), the lag node reaches the first reset 26 mV (tt), 63 mV (ss_cold) and 8 mV (ff_hot) below the level that the resets settle to, and the reads come within 2 mV of the settled read (the mean of rows 9 to 12) from row 4 at tt, row 6 at ss_cold and row 2 at ff_hot. The second row lies 8.2, 21.4 and 1.9 mV from it, so the project row startup_second_row (2 mV at the second row) is not met and is listed in signoff/pending. The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run.
+Power
+-----
 
-After a change of row_long, every pixel still holds a reset made at the old row length. The first read of every pixel of the sensor after such a change is therefore a priming read and must be discarded, not only the first row.
+The column draws its power from vdda, with a small share for the kit buffers from the logic supply. The table gives each part's static power at its operating point in a read, from the power bench at tt (each block on its own supply source, otter_dsamp extracted), and the average power of a whole 5 us row from the frame bench. otter_bias sits in every column today and takes about half of the power, so sharing it between columns is the main saving left. The level shifters draw current only while they switch.
+
+.. include:: parts.rst
 
 Layout
 ------
@@ -297,9 +335,12 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
    * - fault
      - slip
      - caught by
-   * - short_lag_resistor
-     - R_z drawn at a tenth of its length
+   * - short_loop_resistor
+     - R_z drawn at a tenth of its length, so the loop gain falls tenfold
      - reset_noise_ratio
+   * - small_pixel_follower
+     - pixel follower drawn at the kit's smallest sg13_hv_nmos, 0.30 um by 0.45 um
+     - reset_noise_ratio, and it moves the model's reset ratio, readout noise and spread
    * - late_az_open
      - az timed from the hold_ref edge, so it is still closed when hold_ref opens
      - logic_bench
