@@ -204,32 +204,32 @@ The Python model, the sequencer's testbenches and its OpenROAD flow were built a
      - fix
      - covered by
    * - M1
-     - The drawn amplifier's az switches are named by the extraction (X21 and the like), so readout_noise counted their 28 uV under the amplifier instead of the bench's edge bias. The total did not change.
+     - The drawn amplifier's az switches were named by the extraction (X21 and the like), so readout_noise counted their 28 uV under the amplifier instead of the bench's edge bias. The total did not change.
      - minor (verification)
      - readout_noise finds the az switches in the netlist by their connections, and the model bench shares that code and compares the share with the model's own 4kT g on C_f.
      - readout_noise and model at every corner
    * - M2
-     - A pixel follower drawn at the kit's HV minimum (0.30 um by 0.45 um) reads 259 uV of readout noise at ff_hot, under the 300 uV row, so the readout-noise row alone does not catch a follower 18 times too small (scratch runs).
+     - A pixel follower drawn at the kit's HV minimum (0.30 um by 0.45 um) read 259 uV of readout noise at ff_hot, under the 300 uV row, so the readout-noise row alone did not catch a follower 18 times too small (scratch runs).
      - minor (verification)
-     - The same follower raises the reset-noise ratio to 0.94 at ff_hot, and the planted fault small_pixel_follower is judged on that row. The model's reset ratio, readout noise and 99.9th percentile move with it (0.89, 260 uV and 435 uV at ff_hot in a scratch run of the model bench, made before its spread seed was set to 1).
+     - The same follower raised the reset-noise ratio to 0.94 at ff_hot, and the planted fault small_pixel_follower was judged on that row. The model's reset ratio, readout noise and 99.9th percentile move with it (0.89, 260 uV and 435 uV at ff_hot in a scratch run of the model bench, made before its spread seed was set to 1).
      - fault small_pixel_follower
    * - M3
-     - readout_noise takes kT/C of the hold capacitors at a fixed 1 pF, while the kit's capacitor corners give 1.10 pF at ss_cold and 0.90 pF at ff_hot (model bench). A drawn hold capacitor of another size would not move the row.
+     - readout_noise took kT/C of the hold capacitors at a fixed 1 pF, while the kit's capacitor corners give 1.10 pF at ss_cold and 0.90 pF at ff_hot (model bench). A drawn hold capacitor of another size would not have moved the row.
      - minor
-     - Not changed. The share moves by under 1.5 uV of the 128 to 178 uV at these corners, and the model, which reads the capacitance from its block run, stays within 1.5% of the estimate.
-     - model (hold_c_pf, model_hold_ktc_uv)
+     - Left unchanged at first, because the share moved by under 1.5 uV of the 128 to 178 uV. With the flat loop, readout_noise was made to read both hold capacitors from its own run at the corner (hold_c_pf), and the model bench shares that code.
+     - readout_noise and model (hold_c_pf)
    * - M4
      - The datasheet did not say what range_hi and valid do under rst_n or while the sequencer is idle, so the testbench's reference model had to assume it.
      - minor
      - They were added to the datasheet: under rst_n range_hi and valid are low, and an idle sequencer keeps valid and range_hi as the last row left them.
      - sequencer_bench, sequencer_reset
    * - M5
-     - With a minimum output delay of 0 ns, the flow puts hold buffers on 29 endpoints, phase outputs such as hold_ref and hold_sig among them.
+     - With a minimum output delay of 0 ns, the flow put hold buffers on 29 endpoints, phase outputs such as hold_ref and hold_sig among them.
      - minor
-     - Kept. They add under 1 ns to those phases, and the 5 ns output budget still holds at the slow corner (setup slack 3.3 ns).
+     - Kept. They added under 1 ns to those phases, and the 5 ns output budget held at the slow corner (setup slack 3.3 ns).
      - sequencer_flow
    * - M6
-     - The PDK's KLayout deck reports whole-die density rules (AFil, GFil, Metal1 to Metal5 and TopMetal fill) on the routed sequencer in its bare 140 um die. USE_FILL cleared only the TopMetal ones (run of ``make drc`` outside CI).
+     - The PDK's KLayout deck reported whole-die density rules (AFil, GFil, Metal1 to Metal5 and TopMetal fill) on the routed sequencer in its bare 140 um die. USE_FILL cleared only the TopMetal ones (run of ``make drc`` outside CI).
      - minor
      - Left to the chip's fill, as the block has no fill of its own. The sign-off figure counts the router's DRC and antenna violations only, and the datasheet says so.
      - sequencer_flow (violations)
