@@ -353,43 +353,7 @@ Results
 
 .. include:: results.rst
 
-Open rows
----------
+Open items
+----------
 
-Four rows are missed in the run named under Results and are listed in signoff/pending with their reasons. row_time and startup_second_row each have three or more repair attempts recorded in doc/failures.rst. row_time_ss_high_supply and two_pixel_dark_shift share row_time's cause, the reset loop's lag hold, and have had no attempt of their own.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - cause
-   * - row_time
-     - 2 mV
-     - 2.18 mV
-     - 3.31 mV
-     - 1.14 mV
-     - the reset does not settle within the 2.8 us of taper and dwell of a 5 us row
-   * - row_time_ss_high_supply
-     - 2 mV
-     -
-     - 3.92 mV at 3.6 V
-     -
-     - as row_time
-   * - startup_second_row
-     - 2 mV
-     - 8.2 mV
-     - 21.4 mV
-     - 1.86 mV
-     - the lag node reaches the first reset 8 to 63 mV below its settled level
-   * - two_pixel_dark_shift
-     - 2 mV
-     - 4.05 mV
-     - 5.38 mV
-     - 2.75 mV
-     - the held C_z carries the other pixel's reset level into a 5 us row
-
-Until these rows are met, the first five rows after rst_n and the first read of every pixel after a change of row_long must be discarded (Start-up and priming), and a read in a 5 us row can differ from the same read in a 50 us row by up to 3.9 mV at the output in the low range.
+Every row of the specification and every project row is met in the run named under Results, so no row is listed in signoff/pending. The list holds two budgets of the plan that the circuit misses, neither of them a row: the pixel node is larger than the 12 fF that the plan allowed, because the pixel follower grew to hold the end-of-taper conductance over mismatch, and the column source's saturation voltage is above the plan's 0.15 V while the source stays saturated at the lowest column level of a read. Items of the runs outside CI (doc/crossings.rst and doc/convergence.rst) that are not shown stand in the same list with their reasons.

@@ -144,4 +144,4 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | tests/ | pytest, test circuits in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, design failures, layout, crossings and convergence reports, the results and plot scripts |
 
-The datasheet (doc/datasheet.rst) gives pins, timing, the valid window, the noise model, the layout and the priming rules. doc/design_review.rst keeps the review of the plan and what covers each finding, and doc/failures.rst the failures met while designing.
+The datasheet (doc/datasheet.rst) gives pins, timing, the valid window and output levels, the reset loop and image lag, noise in electrons, offset, the noise model, start-up, the power of each part and the layout. doc/design_review.rst keeps the review of the plan and what covers each finding, and doc/failures.rst the failures met while designing.
