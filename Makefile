@@ -3,8 +3,10 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= 2
 
-.PHONY: all rtl logic layout layout-png flow flow-png rules frame test pytest signoff pending crossings convergence clean
+.PHONY: all rtl logic layout layout-png flow flow-png rules frame test pytest signoff pending crossings convergence \
+	corners-beyond clean
 
 all: frame
 
@@ -17,7 +19,9 @@ build/otter_seq.vvp: rtl/otter_seq.sv
 # sequencer testbenches in Icarus, as the sign-off benches run them
 logic:
 	mkdir -p build/logic/bench build/logic/reset
+	@echo "start sequencer_bench (RTL in Icarus)"
 	SIGNOFF_DIR=build/logic/bench $(PYTHON) benches/sequencer_bench.py
+	@echo "start sequencer_reset (RTL in Icarus)"
 	SIGNOFF_DIR=build/logic/reset $(PYTHON) benches/sequencer_reset.py
 
 layout: build/gds/otter_dsamp.gds
@@ -44,8 +48,7 @@ rules: layout
 
 # whole-column read at typical, with its results table
 frame: rtl layout
-	signoff sim signoff/otter_column.toml frame --corner tt
-	cat build/signoff/otter_column.sim.frame/spec/table.md
+	$(PYTHON) model/runs.py signoff/otter_column.toml frame --corner tt -j $(JOBS) --out build/signoff/otter_column.sim.frame
 
 test: pytest rules signoff pending
 
@@ -53,7 +56,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	set -e; for config in $(CONFIGS); do echo "start signoff run $$config, every row at its own points"; \
+		signoff run $$config; done
 
 pending:
 	@echo "signoff/pending:"
@@ -65,6 +69,10 @@ crossings: rtl layout
 
 convergence: rtl layout
 	$(PYTHON) crossings/convergence.py
+
+# outside CI: row time on the lowest-conductance mismatch sample at ss_cold, start-up at the supply ends
+corners-beyond: rtl layout
+	$(PYTHON) crossings/beyond.py
 
 clean:
 	rm -rf build

@@ -15,6 +15,10 @@ import sys
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+
+from model.runs import limit_text, view  # noqa: E402
+
 CONFIGS = ("otter_column", "otter_dsamp")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- results: written by doc/results.py, do not edit by hand -->"
@@ -24,17 +28,6 @@ EXPLAIN = ("They are simulations in ngspice with the PDK's models, except where 
            "Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are "
            "schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed "
            "samples at each corner, and a row that names its own supply gives it in parentheses.")
-
-# benches whose netlist holds no amplifier, and benches that are not transistor simulations
-SOURCE = {
-    "reset_noise": "schematic",
-    "reset_loop": "schematic",
-    "model": "model, against the schematic with the extracted amplifier",
-    "sequencer_bench": "RTL in Icarus",
-    "sequencer_reset": "RTL in Icarus",
-    "sequencer_flow": "routed layout (OpenROAD, slow and fast Liberty)",
-}
-SOURCE_WITH_AMPLIFIER = "schematic with the extracted amplifier"
 
 # figures without a row of their own: label, bench, figure names, format
 FURTHER = [
@@ -133,17 +126,6 @@ def margin(spec, value):
     return min(bounds) if bounds else -abs(value)
 
 
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    text = ", ".join(parts) if parts else "reported"
-    unit = spec.get("unit", "")
-    return f"{text} {unit}".strip() if parts else text
-
-
 def corner_cells(spec, entries):
     """Worst value per corner; samples and crossings say so."""
     cells = {}
@@ -190,8 +172,7 @@ def status_text(spec, item, notes, pending, config):
 def source_of(spec, config):
     if config == "otter_dsamp":
         return "extracted"
-    bench = spec["figure"].split(".")[0]
-    return SOURCE.get(bench, SOURCE_WITH_AMPLIFIER)
+    return view(spec["figure"].split(".")[0])
 
 
 def results_rows(build):

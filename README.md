@@ -113,7 +113,7 @@ The sequencer's benches run once, with no analog corner.
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer and runs a whole-column read at typical (`signoff sim ... frame --corner tt`), then prints its results table |
+| `make` | builds the sequencer and runs a whole-column read at typical through model/runs.py (`signoff sim ... frame --corner tt`, two cores, `JOBS=N` for more), which prints a line as each simulation starts and then a results table that gives each figure's corner, supply and view |
 | `make test` | pytest, the rule check, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws otter_dsamp with layout/otter_dsamp.py into build/gds/ |
 | `make rules` | the project's own check of LU.b and the wide-metal spacing rules on the drawn GDS |
@@ -121,6 +121,7 @@ The sequencer's benches run once, with no analog corner.
 | `make flow` | places and routes the sequencer with the PDK's stock OpenROAD flow into build/flow/ and prints its slack and violations (`make flow-png` redraws doc/otter_seq_layout.png) |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the specified ranges, written to doc/crossings.rst |
 | `make convergence` | outside CI: the transient benches co-simulated at reltol 1e-4, then with the sequencer's edges replayed at reltol 1e-4 and 1e-5, written to doc/convergence.rst |
+| `make corners-beyond` | outside CI: row_time on the reset_loop mismatch sample with the lowest end-of-taper conductance at ss_cold, at reltol 1e-4 and 1e-5, and startup at ss_cold 3.6 V and ff_hot 3.0 V, written to doc/crossings.rst |
 | `python3 doc/results.py CLONE/build/signoff --commit HASH --date DATE --ci-seconds N` | writes the results tables of this README and of doc/results.rst from a clean clone's sign-off run |
 | `python3 doc/plots.py CLONE/build/signoff/otter_column/spec` | draws the datasheet's plots from the same run |
 | `bash .ci/run` | installs what the tests need and runs `make test`; CI calls it |
@@ -138,8 +139,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | flow/ | the script, configuration and constraints that place and route the sequencer |
 | benches/ | ngspice decks, one per sign-off figure, and their post scripts |
 | layout/ | the drawing script of otter_dsamp, its picture script and the own rule check |
-| crossings/ | configuration and scripts of the crossing and convergence runs outside CI |
-| model/ | the Python noise and gain model (column.py), measurement code (noise integration, reset channel charge, loop gain, INL, held reads, power) and the Icarus runner |
+| crossings/ | configuration and scripts of the crossing, convergence and lowest-conductance runs outside CI |
+| model/ | the Python noise and gain model (column.py), measurement code (noise integration, reset channel charge, loop gain, INL, held reads, power), the Icarus runner and the `signoff sim` runner (runs.py) that prints each run as it starts and labels each figure with its point and view |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | pytest, test circuits in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, design failures, layout, crossings and convergence reports, the results and plot scripts |
