@@ -11,6 +11,10 @@ import subprocess
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from model.runs import describe, load_config, sim  # noqa: E402
+
 CONFIG = "signoff/otter_column.toml"
 REPORT = "doc/convergence.rst"
 WORK = "build/convergence"
@@ -43,6 +47,7 @@ def point_limits():
 
 
 LIMITS = point_limits()
+CORNERS = {entry["name"]: entry for entry in load_config(CONFIG)["corner"]}
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.MULTILINE)
 FAILURE = re.compile(r"^Error|Timestep too small|time reversal|simulation\(s\) aborted", re.MULTILINE)
@@ -61,14 +66,14 @@ def run(command, log, folder=".", env=None):
 
 def signoff_figures(bench, corner, supply):
     out = f"{WORK}/{corner}/{bench}/signoff"
-    result = run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"vdd={supply}", "--samples", "0",
-                  "-j", "1", "-D", "reltol=1e-4", "--out", out], f"{WORK}/{corner}/{bench}/signoff.log")
+    code, output = sim(CONFIG, [bench], out, corner, [f"vdd={supply}"], 0, 1, ["reltol=1e-4"],
+                       log=f"{WORK}/{corner}/{bench}/signoff.log")
     label = f"{bench} {corner} vdd={supply}:"
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         if line.startswith(label):
             figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line[len(label):]))
             return {name: float(value) for name, value in figures.items()}, f"{out}/spec/{bench}/{corner}_vdd_{supply}"
-    raise RunError(f"signoff sim printed no figures for {label} (exit {result.returncode})")
+    raise RunError(f"signoff sim printed no figures for {label} (exit {code})")
 
 
 def simulate(deck, source, folder, post):
@@ -138,6 +143,33 @@ def replay_deck(deck, edges, reltol):
     return text.replace("reltol=1e-4 ", f"reltol={reltol} trtol=1 ")
 
 
+def replayed(deck, source, work, post, label, reference=None):
+    """Figures of a deck co-simulated with a record of the sequencer's outputs, then with those edges replayed at
+    each tolerance. A reference is what signoff sim gave for the same deck, which the recorded run must repeat."""
+    results = {}
+
+    # rerun the deck with a record of the sequencer's outputs
+    tran = re.search(r"^tran .*$", deck, re.MULTILINE)
+    outputs = re.search(r"^aseq \[[^\]]*\]\s*\[([^\]]*)\]", deck, re.MULTILINE)
+    if not tran or not outputs:
+        raise RunError(f"no tran line or sequencer in the deck of {source}")
+    outputs = outputs.group(1)
+    recording = deck[:tran.end()] + f"\neprvcd {outputs} > sequence.vcd" + deck[tran.end():]
+    folder = f"{work}/recorded"
+    print(f"start {label}, co-simulated at reltol 1e-4 with a record of the sequencer", flush=True)
+    results["recorded"] = simulate(recording, source, folder, post)
+    for name, value in (reference or {}).items():
+        got = results["recorded"].get(name, float("nan"))
+        if abs(got - value) > 1e-4 * abs(value) + 1e-12:
+            raise RunError(f"{name}: the recorded run gives {got}, signoff sim {value}")
+    edges = recorded_edges(f"{folder}/sequence.vcd")
+
+    for reltol in TOLERANCES:
+        print(f"start {label}, sequencer replayed at reltol {reltol}", flush=True)
+        results[reltol] = simulate(replay_deck(deck, edges, reltol), source, f"{work}/replay_{reltol}", post)
+    return results
+
+
 def point_figures(bench, corner, supply, post):
     """Figures of one bench at one point: co-simulated at 1e-4, then replayed at each tolerance."""
     results = {}
@@ -146,24 +178,9 @@ def point_figures(bench, corner, supply, post):
         results["signoff"], source = signoff_figures(bench, corner, supply)
         with open(f"{source}/run.sp") as handle:
             deck = handle.read()
-
-        # rerun the sign-off deck with a record of the sequencer's outputs
-        tran = re.search(r"^tran .*$", deck, re.MULTILINE)
-        outputs = re.search(r"^aseq \[[^\]]*\]\s*\[([^\]]*)\]", deck, re.MULTILINE)
-        if not tran or not outputs:
-            raise RunError(f"no tran line or sequencer in {source}/run.sp")
-        outputs = outputs.group(1)
-        recording = deck[:tran.end()] + f"\neprvcd {outputs} > sequence.vcd" + deck[tran.end():]
-        folder = f"{WORK}/{corner}/{bench}/recorded"
-        recorded = simulate(recording, source, folder, post)
-        for name, value in results["signoff"].items():
-            if abs(recorded.get(name, float("nan")) - value) > 1e-4 * abs(value) + 1e-12:
-                raise RunError(f"{bench}.{name}: the recorded run gives {recorded.get(name)}, signoff sim {value}")
-        edges = recorded_edges(f"{folder}/sequence.vcd")
-
-        for reltol in TOLERANCES:
-            results[reltol] = simulate(replay_deck(deck, edges, reltol), source,
-                                       f"{WORK}/{corner}/{bench}/replay_{reltol}", post)
+        label = describe(bench, f"{corner}_vdd_{supply}", CORNERS)
+        replay = replayed(deck, source, f"{WORK}/{corner}/{bench}", post, label, results["signoff"])
+        results.update((reltol, replay[reltol]) for reltol in TOLERANCES)
 
         for figure, limits in LIMITS.items():
             for key in ["signoff", *TOLERANCES]:

@@ -1,10 +1,13 @@
 """Run each block's shortest bench at the crossings of the specified ranges and write doc/crossings.rst."""
 
+import io
 import os
-import re
-import subprocess
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from model.runs import ROW_LINE, sim, view  # noqa: E402
 
 CONFIG = "crossings/crossings.toml"
 REPORT = "doc/crossings.rst"
@@ -28,7 +31,11 @@ CROSSINGS = [
     ("ff_wcs", "ff_wcs", None, "ff transistors, wcs passives, 85 C, 3.6 V"),
 ]
 
-ROW = re.compile(r"^row (\S+), (.+?): (.*)$")
+SECTION = ".. section written by {}"
+SECTION_END = ".. end of the section written by {}"
+TITLE = ("Crossings\n=========\n\n"
+         "Each section of this file is written by the script that it names, from runs outside CI. A script "
+         "rewrites its own section and leaves the others as they are.\n\n")
 
 
 def stretch_rows():
@@ -41,71 +48,85 @@ def stretch_rows():
     return names
 
 
+def write_section(script, text, report=REPORT):
+    """Replace the script's own section of the report, or add it at the end."""
+    begin, end = SECTION.format(script), SECTION_END.format(script)
+    old = TITLE
+    if os.path.isfile(report):
+        with open(report) as handle:
+            old = handle.read()
+    block = f"{begin}\n\n{text.strip()}\n\n{end}\n"
+    if begin in old and end in old:
+        old = old[:old.index(begin)] + block + old[old.index(end) + len(end) + 1:]
+    else:
+        old = old.rstrip("\n") + "\n\n" + block
+    with open(report, "w") as handle:
+        handle.write(old)
+
+
 def run(name, corner, supply, cores):
-    command = ["signoff", "sim", CONFIG, *[bench for _, bench in BENCHES], "--corner", corner,
-               "--samples", "0", "-j", str(cores), "--out", f"build/crossings/{name}"]
-    if supply:
-        command += ["--at", f"vdd={supply}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    os.makedirs("build/crossings", exist_ok=True)
-    with open(f"build/crossings/{name}.log", "w") as log:
-        log.write(result.stdout + result.stderr)
-    lines = (result.stdout + result.stderr).splitlines()
+    code, output = sim(CONFIG, [bench for _, bench in BENCHES], f"build/crossings/{name}", corner,
+                       [f"vdd={supply}"] if supply else [], 0, cores, log=f"build/crossings/{name}.log")
+    lines = output.splitlines()
     figures = {}
     rows = []
     for line in lines:
-        match = ROW.match(line)
+        match = ROW_LINE.match(line)
         if match:
             rows.append(match.groups())
             continue
         for _, bench in BENCHES:
             if line.startswith(bench + " "):
                 figures[bench] = line.split(":", 1)[1].strip() if ":" in line else line
-    return result.returncode, figures, rows, lines
+    return code, figures, rows, lines
 
 
 def main():
     cores = int(os.environ.get("CROSSING_CORES", "2"))
     sections = []
     failures = 0
+    broken = 0
     stretch = stretch_rows()
     for name, corner, supply, crossing in CROSSINGS:
         code, figures, rows, lines = run(name, corner, supply, cores)
         missed = [row for row in rows if row[1].startswith("missed") and row[0] not in stretch]
-        failures += len(missed) + (code != 0) + sum(bench not in figures for _, bench in BENCHES)
+        broken += (code != 0 and not missed) + sum(bench not in figures for _, bench in BENCHES)
+        failures += len(missed)
         sections.append((name, crossing, code, figures, rows, missed, lines))
         print(f"{name}: exit {code}, {len(missed)} rows missed", flush=True)
 
-    with open(REPORT, "w") as out:
-        out.write("Crossings\n=========\n\n")
-        out.write("This file is written by crossings/run.py (``make crossings``) from one ``signoff sim`` run of "
-                  "crossings/crossings.toml at each crossing, with mismatch samples left out. "
-                  "The figures are schematic simulations unless a block is drawn, in which case its extracted "
-                  "netlist is simulated. Rows are judged at the crossing against the specification's limits.\n\n")
-        for name, crossing, code, figures, rows, missed, lines in sections:
-            title = f"{name}: {crossing}"
-            out.write(f"{title}\n{'-' * len(title)}\n\n")
-            out.write(f"signoff sim exit status {code}.\n\n")
-            for block, bench in BENCHES:
-                out.write(f"* {bench} ({block}): {figures.get(bench, 'no figures printed, the run failed')}\n")
+    out = io.StringIO()
+    out.write("Block benches at the crossings\n------------------------------\n\n")
+    out.write("crossings/run.py (``make crossings``) made one ``signoff sim`` run of crossings/crossings.toml at "
+              "each crossing, with mismatch samples left out. The figures are schematic simulations unless a "
+              "block is drawn, in which case its extracted netlist is simulated. Rows are judged at the crossing "
+              "against the specification's limits.\n\n")
+    for name, crossing, code, figures, rows, missed, lines in sections:
+        title = f"{name}: {crossing}"
+        out.write(f"{title}\n{'~' * len(title)}\n\n")
+        out.write(f"signoff sim exit status {code}.\n\n")
+        for block, bench in BENCHES:
+            out.write(f"* {bench} ({block}, {view(bench)}): "
+                      f"{figures.get(bench, 'no figures printed, the run failed')}\n")
+        out.write("\n")
+        if missed:
+            out.write("Rows missed:\n\n")
+            for row in missed:
+                out.write(f"* {row[0]}: {row[2]}\n")
             out.write("\n")
-            if missed:
-                out.write("Rows missed:\n\n")
-                for row in missed:
-                    out.write(f"* {row[0]}: {row[2]}\n")
-                out.write("\n")
-            else:
-                out.write("No row was missed.\n\n")
-            figure_lines = tuple(bench + " " for _, bench in BENCHES) + ("row ",)
-            errors = [line for line in lines if not line.startswith(figure_lines)
-                      and ("error" in line.lower() or "failed" in line.lower())]
-            if errors:
-                out.write("Errors printed:\n\n")
-                for line in errors[:10]:
-                    out.write(f"* ``{line.strip()}``\n")
-                out.write("\n")
-    print(f"{REPORT}: {failures} misses or failed runs")
-    return 0
+        else:
+            out.write("No row was missed.\n\n")
+        figure_lines = tuple(bench + " " for _, bench in BENCHES) + ("row ",)
+        errors = [line for line in lines if not line.startswith(figure_lines)
+                  and ("error" in line.lower() or "failed" in line.lower())]
+        if errors:
+            out.write("Errors printed:\n\n")
+            for line in errors[:10]:
+                out.write(f"* ``{line.strip()}``\n")
+            out.write("\n")
+    write_section("crossings/run.py", out.getvalue())
+    print(f"{REPORT}: {failures} rows missed, {broken} failed runs")
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":
