@@ -86,13 +86,17 @@ def parse_point(name, corners):
     return corner, changes, None if sample is None else int(sample)
 
 
+def volts(value):
+    return f"{value:.1f} V" if abs(value * 10 - round(value * 10)) < 1e-9 else f"{value:g} V"
+
+
 def describe(bench, name, corners, schematic=False):
     """One line that names a run's bench, corner, supply, temperature, sample and view."""
     corner, changes, sample = parse_point(name, corners)
     nominal = corners[corner]
     vdd = changes.get("vdd", nominal["vdd"])
     temp = changes.get("temp", nominal["temp"])
-    text = f"{bench} at {corner}, {vdd:g} V, {temp:g} C"
+    text = f"{bench} at {corner}, {volts(vdd)}, {temp:g} C"
     if sample is not None:
         text += f", mismatch sample {sample}"
     return f"{text} ({view(bench, schematic)})"
@@ -222,13 +226,13 @@ def table(rows, left_out):
     for row in rows:
         where = row["corner"] + ("" if row["sample"] is None else f" sample {row['sample']}")
         where += f" ({row['detail']})" if row["detail"] else ""
-        body.append([row["name"], row["limit"], f"{row['value']:.5g} {row['unit']}".strip(), where, f"{row['vdd']:g} V",
+        body.append([row["name"], row["limit"], f"{row['value']:.5g} {row['unit']}".strip(), where, volts(row["vdd"]),
                      f"{row['temp']:g} C", row["view"], row["status"]])
     widths = [max(len(line[column]) for line in [header] + body) for column in range(len(header))]
     lines = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in [header] + body]
     lines.insert(1, "  ".join("-" * width for width in widths))
     for name, point in left_out:
-        lines.append(f"left out: {name} ran at {point['corner']}, {point['vdd']:g} V, {point['temp']:g} C, "
+        lines.append(f"left out: {name} ran at {point['corner']}, {volts(point['vdd'])}, {point['temp']:g} C, "
                      "which is not a point of its own")
     return "\n".join(lines)
 

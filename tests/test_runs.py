@@ -57,6 +57,8 @@ def test_start_line_names_corner_supply_and_view():
     assert runs.describe("reset_loop", "ff_hot_sample_3", CORNERS) == \
         "reset_loop at ff_hot, 3.6 V, 85 C, mismatch sample 3 (schematic)"
     assert runs.describe("startup", "tt", CORNERS) == "startup at tt, 3.3 V, 27 C (schematic with the extracted amplifier)"
+    assert runs.describe("gain", "ff_hot_vdd_3", CORNERS).startswith("gain at ff_hot, 3.0 V, 85 C")
+    assert runs.describe("gain", "tt_vdd_3.25", CORNERS).startswith("gain at tt, 3.25 V, 27 C")
 
 
 def test_start_lines_once_each_as_logs_appear(tmp_path):
