@@ -112,7 +112,7 @@ def announce(out, benches, corners, seen, schematic=False, stream=sys.stdout):
             if (bench, name) in seen or not any(os.path.exists(os.path.join(folder, name, log)) for log in STARTED):
                 continue
             seen.add((bench, name))
-            print(f"start {describe(bench, name, corners, schematic)}", file=stream, flush=True)
+            print(f"start {describe(bench, name, corners, schematic)} in {bench}/{name}", file=stream, flush=True)
 
 
 def sim(config, benches, out, corner=None, at=(), samples=0, jobs=2, defines=(), schematic=False, seed=None,

@@ -75,8 +75,8 @@ def test_start_lines_once_each_as_logs_appear(tmp_path):
     runs.announce(str(tmp_path), ["frame"], CORNERS, seen, stream=stream)
     runs.announce(str(tmp_path), ["frame"], CORNERS, seen, stream=stream)
     assert stream.getvalue().splitlines() == [
-        "start frame at tt, 3.6 V, 27 C (schematic with the extracted amplifier)",
-        "start frame at tt, 3.3 V, 27 C (schematic with the extracted amplifier)",
+        "start frame at tt, 3.6 V, 27 C (schematic with the extracted amplifier) in frame/tt_vdd_3.6",
+        "start frame at tt, 3.3 V, 27 C (schematic with the extracted amplifier) in frame/tt",
     ]
 
 
@@ -99,8 +99,8 @@ def test_sim_announces_each_run_before_it_ends(tmp_path, monkeypatch):
     assert code == 3
     assert text.strip() == "frame tt: power_uw=267.87"
     assert stream.getvalue().splitlines() == [
-        "start frame at tt, 3.3 V, 27 C (schematic with the extracted amplifier)",
-        "start frame at tt, 3.6 V, 27 C (schematic with the extracted amplifier)",
+        "start frame at tt, 3.3 V, 27 C (schematic with the extracted amplifier) in frame/tt",
+        "start frame at tt, 3.6 V, 27 C (schematic with the extracted amplifier) in frame/tt_vdd_3.6",
     ]
     assert "--corner tt" in (tmp_path / "sim.log").read_text()
 
