@@ -95,29 +95,22 @@ signoff/otter_dsamp.toml (kind analog) judges the drawn cell: DRC with the kit's
 | own rules (layout/rules.py)     | pass, LU.b 14.96 um          | make rules                                          |
 +---------------------------------+------------------------------+-----------------------------------------------------+
 
-The rows of otter_column.toml that bear most on the amplifier were run one bench and one corner at a time with `signoff sim signoff/otter_column.toml BENCH --corner CORNER -j 2 --samples 0`, with the extracted amplifier and every other block as its schematic. The 10-sample line used `--samples 10` at tt.
+The column's rows that bear on the amplifier are in the results table of README.md, with the sign-off run that made them. In the sign-off run of commit 525573d, the readout noise was 153 uV at tt against the specification's 300 uV, and the untrimmed offset at tt was -5.9 to +2.5 mV (mean and three sigma over ten samples). Density and antenna rules are not run on this cell.
 
-+---------------------------+----------------+------------+------------+------------+
-| figure                    | limit          | tt         | ss_cold    | ff_hot     |
-+===========================+================+============+============+============+
-| readout_noise.pixel_uv    | 300 or less    | 202.49     | 168.74     | 228.86     |
-+---------------------------+----------------+------------+------------+------------+
-| gain.high                 | 3.88 to 4.12   | 3.9664     | 3.9672     | 3.9647     |
-+---------------------------+----------------+------------+------------+------------+
-| gain.low                  | 0.98 to 1.02   | 0.99868    | 0.99843    | 0.99889    |
-+---------------------------+----------------+------------+------------+------------+
-| gain.high, 10 samples     | 3.88 to 4.12   | 3.9543 to  | not run    | not run    |
-|                           |                | 3.9821     |            |            |
-+---------------------------+----------------+------------+------------+------------+
-| gain.low, 10 samples      | 0.98 to 1.02   | 0.99717 to | not run    | not run    |
-|                           |                | 1.0013     |            |            |
-+---------------------------+----------------+------------+------------+------------+
-| ds_amp_loop.pm_deg        | 60 or more     | 76.26      | 78.05      | 74.87      |
-+---------------------------+----------------+------------+------------+------------+
-| gain.offset_mv            | reported       | -32.0      | -22.7      | -42.0      |
-+---------------------------+----------------+------------+------------+------------+
+Offset of the first extracted runs
+----------------------------------
 
-The schematic gives a high-range gain of 3.998 and an offset of -10.9 mV at tt in the same bench. The offset is a stretch row and its growth with the drawn amplifier has not been traced. Density and antenna rules are not run on this cell, and the whole sign-off of otter_column.toml was not run here.
+The first runs of the column benches with the extracted amplifier were made one bench and one corner at a time while the cell was drawn. Their gain bench read an offset of -32.0 mV at tt, -22.7 mV at ss_cold and -42.0 mV at ff_hot, and -10.9 mV at tt with the amplifier's schematic. In that bench az opened at cycle 12 and hold_ref one cycle later, 50 ns against the amplifier's high-range closed-loop time constant of 87 to 90 ns. out_ref therefore held only part of the step that the amplifier's output takes when az opens, while out_sig, 4.1 us later, held all of it, and the rest read as offset. The readout chain's repairs, which were made beside the layout and merged after its figures were taken, open az at cycle 4, nine cycles before hold_ref, in the sequencer and in benches/gain.sp (doc/failures.rst, az charge left out of out_ref). Neither the GDS nor cells/otter_dsamp.spice has changed since those figures.
+
+The cause was confirmed on the circuit of commit e1a1627 with a copy of benches/gain.sp in which only az was moved back to cycle 12, run by ``signoff sim`` at tt without mismatch samples:
+
++---------------------------+----------------------+----------------------+
+| az opens at               | extracted amplifier  | schematic amplifier  |
++===========================+======================+======================+
+| cycle 4 (benches/gain.sp) | -1.84 mV             | -0.004 mV            |
++---------------------------+----------------------+----------------------+
+| cycle 12 (first timing)   | -32.3 mV             | -11.2 mV             |
++---------------------------+----------------------+----------------------+
 
 Own rule script
 ---------------
