@@ -55,7 +55,8 @@ def write_section(script, text, report=REPORT):
     if os.path.isfile(report):
         with open(report) as handle:
             old = handle.read()
-    block = f"{begin}\n\n{text.strip()}\n\n{end}\n"
+    text = "\n".join(line.rstrip() for line in text.strip().splitlines())
+    block = f"{begin}\n\n{text}\n\n{end}\n"
     if begin in old and end in old:
         old = old[:old.index(begin)] + block + old[old.index(end) + len(end) + 1:]
     else:
