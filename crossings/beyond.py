@@ -339,13 +339,15 @@ def report(results):
     for corner, supply in STARTUP:
         found = results.get(f"startup {corner} {supply}", {"error": "not run"})
         point = describe("startup", f"{corner}_vdd_{supply}", CORNERS).split(" at ", 1)[1].rsplit(" (", 1)[0]
-        if "figures" in found:
+        if "second_row_mv" in found.get("figures", {}):
             figures = found["figures"]
             verdict = found["row"].split(":", 1)[0].replace(" on the schematic", "")
             cells = [number(figures.get(name)) for name in
                      ("second_row_mv", "first_row_mv", "third_row_mv", "rdref_first_row_mv")] + [verdict]
         else:
-            cells = ["", "", "", "", f"failed: {found['error']}"]
+            reason = found.get("error") or found.get("row", "no verdict").split("; see ")[0]
+            reason = re.sub(r"^.*exited with \d+: (\w+: )?", "", reason)
+            cells = ["", "", "", "", f"not measured: {reason}"]
         out.write(f"   * - {point}\n" + "".join(f"     - {cell}\n" for cell in cells))
     out.write("\n")
     if results["errors"]:
@@ -371,8 +373,8 @@ def main():
     write_section("crossings/beyond.py", report(results))
     for error in results["errors"]:
         print(error, file=sys.stderr)
-    failed = results["errors"] or any("error" in results.get(f"startup {corner} {supply}", {"error": 1})
-                                      for corner, supply in STARTUP)
+    startups = [results.get(f"startup {corner} {supply}", {}) for corner, supply in STARTUP]
+    failed = results["errors"] or any("second_row_mv" not in found.get("figures", {}) for found in startups)
     return 1 if failed else 0
 
 

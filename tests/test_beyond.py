@@ -1,3 +1,4 @@
+import json
 import os
 import pathlib
 import re
@@ -143,3 +144,37 @@ def test_drawn_values_repeat_the_sample_one_level_down(kit):
     assert operating_point(kit, moved, nominal, "xtop.xblk.")[0] != pytest.approx(wanted[0], rel=1e-3)
     repeated = operating_point(kit, moved, nominal, "xtop.xblk.", beyond.alter_lines(drawn, "xtop"))
     assert repeated == pytest.approx(wanted, rel=1e-6)
+
+
+# report
+
+def figures():
+    return json.loads((CASES / "beyond_figures.json").read_text())
+
+
+def test_report_judges_convergence_against_a_tenth_of_the_margin():
+    text = beyond.report(figures())
+    assert "8 (lowest)" in text
+    assert "reads 0.5 mV, so its margin is 1.5 mV" in text
+    assert "moved it by 0.04 mV, where 0.15 mV is allowed, so the figure is converged and meets its limit" in text
+
+    results = figures()
+    results["row_time"]["1e-5"]["dark_shift_mv"] = 0.71
+    assert "moved it by 0.2 mV, where 0.15 mV is allowed, so the figure is not shown converged" in beyond.report(results)
+    results["row_time"]["recorded"]["dark_shift_mv"] = 2.5
+    assert "converged and misses its limit" in beyond.report(results)
+
+
+def test_report_names_a_startup_point_without_a_figure():
+    text = beyond.report(figures())
+    line = next(line for line in text.splitlines() if "the final taper bias has not started" in line)
+    assert line.strip() == ("- not measured: vtaper lies -35.5 mV from its settled level at the second row: "
+                            "the final taper bias has not started")
+    assert "     - 1.207" in text and "     - met" in text
+
+
+def test_report_without_its_figures_fails():
+    results = figures()
+    del results["samples"]
+    with pytest.raises(KeyError):
+        beyond.report(results)
