@@ -258,9 +258,16 @@ def run_all():
     return results
 
 
+# the files that make the figures, so that a commit of documents alone does not change the name of the circuit
+CIRCUIT = ["cells", "top", "benches", "rtl", "layout", "signoff", "crossings", "model"]
+
+
 def git_commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
+    last = subprocess.run(["git", "log", "-1", "--format=%h", "--", *CIRCUIT], capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *CIRCUIT], capture_output=True, text=True)
+    if last.returncode or not last.stdout.strip():
+        raise BeyondError("git names no commit of the circuit")
+    return last.stdout.strip() + (" with uncommitted changes" * bool(changed.stdout.strip()))
 
 
 def number(value, digits=4):
@@ -277,8 +284,8 @@ def report(results):
     out.write("Row time on the lowest-conductance sample, and start-up at the supply ends\n"
               "---------------------------------------------------------------------------\n\n")
     out.write(f"crossings/beyond.py (``make corners-beyond``) made these runs on commit {results['commit']} "
-              f"({results['date']}). The reset_loop bench is a schematic. row_time and startup simulate the "
-              f"{amplifier}, and the other analog blocks are schematics.\n\n")
+              f"({results['date']}). The reset_loop bench is a schematic. row_time and startup simulate the {amplifier}, "
+              "and the other analog blocks are schematics.\n\n")
 
     out.write("Lowest end-of-taper conductance\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n")
     out.write(f"``signoff sim`` ran reset_loop at {CORNER} with {SAMPLES} mismatch samples. Sample n is drawn "
