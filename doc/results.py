@@ -19,7 +19,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
 from model.column import CHARGE  # noqa: E402
-from model.runs import limit_text, view  # noqa: E402
+from model.runs import SOURCE_WITH_AMPLIFIER, limit_text, view  # noqa: E402
 
 CONFIGS = ("otter_column", "otter_dsamp")
 CORNERS = ("tt", "ss_cold", "ff_hot")
