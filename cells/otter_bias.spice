@@ -31,8 +31,9 @@ xstep2 step2 step1 vssa vssa sg13_hv_nmos w=4u l=20u ng=1 ; a tenth again
 xsource2 step2 step2 vdda vdda sg13_hv_pmos w=8u l=2u ng=1 ; diode of the last step
 * l 25u puts g_end near 5 nS at tt, fast enough for the dwell of a 5 us row at ss_cold
 xstep3 raw step2 vdda vdda sg13_hv_pmos w=2u l=25u ng=1
-* start-up boost, about 0.5 uA through the step2 diode, so about 10 nA into raw
-xboost step2 boost vssa vssa sg13_hv_nmos w=0.3u l=150u ng=1
+* start-up boost, about 1 uA through the step2 diode, so about 20 nA into raw; half of it left vtaper
+* 35 mV short at the second row at ff, 85 C, 3.0 V, where the power-up window is shortest
+xboost step2 boost vssa vssa sg13_hv_nmos w=0.6u l=150u ng=1
 * ten stacks of four pixel reset channels, gates from the follower of raw
 * the bottom channel of a stack sits at a few mV of vds like the pixel at the end of the taper,
 * which keeps drain-induced barrier lowering out of g_end
