@@ -181,3 +181,9 @@ Offset of the rdref buffer
 --------------------------
 
 The first rdref buffer, an nMOS pair of 40 um by 1 um, read a systematic offset of 2.0 mV at ss_cold (reset_loop bench, rdref_offset_mv, no mismatch), and a pair of 80 um by 2 um read 0.94 mV at ss_cold, 2.27 mV at tt and 3.54 mV at ff_hot, against the plan's 3 mV. The input devices see drains up to 0.9 V apart at ff_hot, the diode side at vdda less one Vsg and the output side at rdref, and the short channels turned that into a difference in current. A pMOS mirror of 8 um length in place of 4 um moved the ff_hot figure by 0.06 mV only. The pair was made 160 um by 4 um, which reads 1.68 mV at ff_hot, and the buffer keeps 65.5 degrees of margin there with R_z and 0.5 pF as its load. An offset of rdref shifts every pixel's reset level in the column by about offset / (1 + A), which the double sampling removes.
+
+Taper bias start-up at ff, 85 C, 3.0 V
+--------------------------------------
+
+The start-up testbench at ff, 85 C and 3.0 V, a crossing that the sign-off corners do not visit (``make corners-beyond``), measured no figure, because its guard found vtaper 35.5 mV below that of a bias block on steady supplies at the second row after rst_n. The power-up window is shortest there (it ended at 16.7 us) and the boost current smallest, since the boost device's gate is the window signal at the 3.0 V supply. vtaper rose at about 0.16 V/us from 8 us, was still 0.27 V short when the window ended, and then crept up at the unboosted rate, 3.7 mV short at the fourth row. The boost device was made twice as wide (0.6 um by 150 um). The second row then read 1.31 mV from the settled read with vtaper 0.12 mV from its settled level at ff, 85 C, 3.0 V, and 1.19 mV at ss_cold and 1.16 mV at ss, -40 C, 3.6 V (startup bench, ``signoff sim``, schematic with the extracted amplifier).
+

@@ -122,7 +122,7 @@ The sequencer's benches run once, with no analog corner.
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the specified ranges, written to doc/crossings.rst |
 | `make convergence` | outside CI: the transient benches co-simulated at reltol 1e-4, then with the sequencer's edges replayed at reltol 1e-4 and 1e-5, written to doc/convergence.rst |
 | `make corners-beyond` | outside CI: row_time on the reset_loop mismatch sample with the lowest end-of-taper conductance at ss_cold, at reltol 1e-4 and 1e-5, and startup at ss_cold 3.6 V and ff_hot 3.0 V, written to doc/crossings.rst |
-| `python3 doc/results.py CLONE/build/signoff --commit HASH --date DATE --ci-seconds N` | writes the results tables of this README and of doc/results.rst from a clean clone's sign-off run |
+| `python3 doc/results.py CLONE/build/signoff --commit HASH --date DATE --ci-seconds N` | writes the results tables of this README and of doc/results.rst, and the datasheet's tables of output levels, noise in electrons, offset, image lag and power (doc/levels.rst, electrons.rst, offset.rst, lag.rst, parts.rst), from a clean clone's sign-off run |
 | `python3 doc/plots.py CLONE/build/signoff/otter_column/spec` | draws the datasheet's plots from the same run |
 | `bash .ci/run` | installs what the tests need and runs `make test`; CI calls it |
 
