@@ -194,7 +194,7 @@ Both outputs sit about one Vsg of the hold followers above the amplifier's outpu
 Reset loop
 ----------
 
-During the reset the loop runs from pd through the pixel follower to col, through the reset OTA to rd and back through the reset transistor to pd, so that col settles at vref_rst and pd at vpix_rst. The row driver then tapers rst to vtaper, where the reset channel's conductance g_end is 4 to 6 nS over the three corners, and the loop removes most of the channel's noise before the switch opens.
+During the reset the loop runs from pd through the pixel follower to col, through the reset OTA to rd and back through the reset transistor to pd, so that col settles at vref_rst and pd at vpix_rst. The row driver then tapers rst to vtaper, where the reset channel's conductance g_end is 4.0 to 6.0 nS over the three corners and 1.8 nS on the lowest of ten mismatch samples at ss_cold, and the loop removes most of the channel's noise before the switch opens.
 
 The OTA's load at rd is R_z, 548 um by 0.5 um of rppd, whose far end is rdref. A unity buffer in otter_bias drives rdref from the replica loop's pd, which is the level where rd settles, because the reset channel carries no dc current. The loop gain is therefore flat from dc to the pole of R_z against the 0.5 pF of other pixels' drains at rd, near 1 MHz, at A = gm (R_z + R_buf) G_sf, where R_buf is the buffer's output resistance (8 to 11 kOhm) and G_sf the follower's gain. A lies between 3.1 (ff_hot) and 3.5 (ss_cold), and the loop holds no state from one row to the next, so every row's reset is the same at either row length and for any earlier pixel. At dc the loop corrects pd to within its offsets divided by 1 + A. That error is fixed for each pixel and cancels in the read, because the signal sample of a row is the previous reset of the same pixel less its exposure. Between resets the OTA's whole tail current flows through R_z into the buffer, which holds rd within about 0.4 V of rdref, so every hard reset starts from the same bounded level.
 
@@ -209,7 +209,7 @@ A photocurrent that still flows while the pixel is reset must be carried by the 
 
 ``dV_pd = I_ph / (g_end (1 + A))``
 
-and the first dark read after a bright row reads G_sf times that amount bright. The read after it is clear. The bench image_lag lights one pixel with 9.3 pA, the current that fills the 0.5 V low range in a 1 ms frame, from before its reset until rst leaves vtaper, and compares the next dark low-range read of a 5 us row with the dark read before the lit row. In a 5 us row the loop has not fully settled when the taper ends, so the reads lie 6 to 14% below the formula. Lag grows with the photocurrent and with 1/g_end, and on the lowest-conductance mismatch sample at ss_cold (about 1.5 nS) the formula gives about 1.1 mV at the output at 9.3 pA. That sample was not simulated with the light on.
+and the first dark read after a bright row reads G_sf times that amount bright. The read after it is clear. The bench image_lag lights one pixel with 9.3 pA, the current that fills the 0.5 V low range in a 1 ms frame, from before its reset until rst leaves vtaper, and compares the next dark low-range read of a 5 us row with the dark read before the lit row. In a 5 us row the loop has not fully settled when the taper ends, so the reads lie 6 to 14% below the formula. Lag grows with the photocurrent and with 1/g_end. On the lowest-conductance of the ten mismatch samples at ss_cold (1.82 nS, doc/crossings.rst) the formula gives about 0.9 mV at the output at 9.3 pA, and that sample was not simulated with the light on.
 
 .. include:: lag.rst
 
@@ -220,13 +220,13 @@ The column line drives the double-sampling amplifier through its sampling capaci
 
 While az is closed the amplifier sits in unity feedback at vcm and Cs samples the column's signal level. hold_ref tracks out and opens with the az charge on it. The pixel is then reset, out moves by the gain times the column's step from its signal level to its reset level, and hold_sig opens on that level. The held difference out_ref minus out_sig is therefore the gain times the column's change, free of the amplifier's offset and of the charge that az leaves on its input. Each hold capacitor is 1 pF and is read through a pMOS source follower (6 uA) into 1 pF of ADC load.
 
-The column-to-output gain is 3.98 in the high range and 0.999 in the low range, and the low-range read departs from a straight line by about 0.5% of the 0.5 V pixel swing (results table). The gain error is set by the amplifier's finite loop gain and the parasitic capacitance at its input, and the noise model below gives it from the amplifier's own loop gain.
+The column-to-output gain is 3.98 in the high range and 0.999 in the low range, and the low-range read departs from a straight line by 0.48 to 0.61% of the 0.5 V pixel swing over the corners (results table). The gain error is set by the amplifier's finite loop gain and the parasitic capacitance at its input, and the noise model below gives it from the amplifier's own loop gain.
 
 .. figure:: gain_inl.png
 
    Low-range read against exposure and its deviation from the best-fit line, at every corner (linearity bench, schematic with the extracted amplifier, sign-off run named under Results, drawn by doc/plots.py). The legend gives each corner's gain from the gain bench of the same run.
 
-The readout-chain noise is referred to pd and covers the pixel follower, the column source, the amplifier, the bias lines, the hold followers, kT/C of both hold capacitors and the part of the az charge that the read does not cancel. It is a .noise estimate at fixed bias, weighted by the double-sampling transfer ``|2 sin(pi f T)|^2`` with T the time from hold_ref opening to hold_sig opening (4.15 us in a 5 us row), and integrated from 1 Hz to 1 GHz, where the last decade holds under 0.2% of the total. ngspice has no periodic noise analysis, so the figure is an estimate. The shares of each group are listed with the results.
+The readout-chain noise is referred to pd and covers the pixel follower, the column source, the amplifier, the bias lines, the hold followers, kT/C of both hold capacitors at their capacitance in the same run (hold_c_pf) and the part of the az charge that the read does not cancel. It is a .noise estimate at fixed bias, weighted by the double-sampling transfer ``|2 sin(pi f T)|^2`` with T the time from hold_ref opening to hold_sig opening (4.15 us in a 5 us row), and integrated from 1 Hz to 1 GHz, where the last decade holds under 0.2% of the total. ngspice has no periodic noise analysis, so the figure is an estimate. The shares of each group are listed with the results.
 
 Conversion gain and noise in electrons
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
