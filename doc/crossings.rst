@@ -95,7 +95,7 @@ No row was missed.
 Row time on the lowest-conductance sample, and start-up at the supply ends
 ---------------------------------------------------------------------------
 
-crossings/beyond.py (``make corners-beyond``) made these runs on commit 44529af (2026-12-26). The reset_loop bench is a schematic. row_time and startup simulate the schematic with the extracted amplifier, and the other analog blocks are schematics.
+crossings/beyond.py (``make corners-beyond``) made these runs on commit 6fa5f0e (2026-12-26). The reset_loop bench is a schematic. row_time and startup simulate the schematic with the extracted amplifier, and the other analog blocks are schematics.
 
 Lowest end-of-taper conductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -144,19 +144,19 @@ The limit is 2 mV. The co-simulated figure is the deck run with the sequencer in
      - dark_shift_mv
      - drift_mv
    * - nominal, co-simulated, 1e-4 (signoff sim)
-     - 0.03809
+     - 0.03837
      - 0.011
    * - sample 8, co-simulated, 1e-4
-     - 0.6908
+     - 0.6586
      - 0.0121
    * - sample 8, replayed, 1e-4
-     - 0.651
+     - 0.6261
      - 0.0121
    * - sample 8, replayed, 1e-5
-     - 0.6464
+     - 0.6453
      - 0.0125
 
-On sample 8 the row time reads 0.6908 mV, so its margin is 1.309 mV. Tightening reltol from 1e-4 to 1e-5 moved it by -0.00456 mV, where 0.131 mV is allowed, so the figure is converged and meets its limit.
+On sample 8 the row time reads 0.6586 mV, so its margin is 1.341 mV. Tightening reltol from 1e-4 to 1e-5 moved it by 0.0192 mV, where 0.134 mV is allowed, so the figure is converged and meets its limit.
 
 Start-up at the supply ends
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -173,16 +173,16 @@ Start-up at the supply ends
      - rdref_first_row_mv
      - verdict
    * - ss_cold, 3.6 V, -40 C
-     - 1.207
-     - 54.51
-     - 0.6315
-     - 4.236
+     - 1.158
+     - 54.31
+     - 0.433
+     - 4.268
      - met
    * - ff_hot, 3.0 V, 85 C
-     -
-     -
-     -
-     -
-     - not measured: vtaper lies -35.5 mV from its settled level at the second row: the final taper bias has not started
+     - 1.314
+     - 67.83
+     - 0.5148
+     - 8.303
+     - met
 
 .. end of the section written by crossings/beyond.py
