@@ -71,8 +71,13 @@ def signoff_figures(bench, corner, supply):
     label = f"{bench} {corner} vdd={supply}:"
     for line in output.splitlines():
         if line.startswith(label):
-            figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line[len(label):]))
-            return {name: float(value) for name, value in figures.items()}, f"{out}/spec/{bench}/{corner}_vdd_{supply}"
+            # a vector prints as its range (low..high) and is left out
+            figures = dict(re.findall(r"(\w+)=([^,\s]+)", line[len(label):]))
+            scalars = {name: value for name, value in figures.items() if ".." not in value}
+            try:
+                return {name: float(value) for name, value in scalars.items()}, f"{out}/spec/{bench}/{corner}_vdd_{supply}"
+            except ValueError:
+                raise RunError(f"signoff sim printed a figure that is not a number for {label}") from None
     raise RunError(f"signoff sim printed no figures for {label} (exit {code})")
 
 
@@ -205,7 +210,7 @@ def table(out, corner, supply, results):
                "limit", "margin", "converged"]
     out.write("   * - " + "\n     - ".join(columns) + "\n")
     open_figures = []
-    for bench in ["linearity", "row_time", "frame"]:
+    for bench in BENCHES:
         signoff, replay, tight = (results[bench].get(key, {}) for key in ["signoff", *TOLERANCES])
         for name in dict.fromkeys([*signoff, *replay, *tight]):
             values = signoff.get(name), replay.get(name), tight.get(name)
@@ -232,8 +237,18 @@ def main():
         posts = {bench["name"]: bench.get("post") for bench in tomllib.load(handle)["bench"]}
     os.makedirs(WORK, exist_ok=True)
 
-    # --report writes the file again from the figures of the last runs
-    if sys.argv[1:] == ["--report"]:
+    # --report writes the file again from the figures of the last runs, and bench names run those benches
+    # alone before the file is written from the last runs of every bench
+    arguments = sys.argv[1:]
+    unknown = [name for name in arguments if name != "--report" and name not in BENCHES]
+    if unknown or ("--report" in arguments and len(arguments) > 1):
+        sys.exit(f"usage: convergence.py [--report | BENCH ...], with BENCH one of {', '.join(BENCHES)}")
+    if arguments:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("CONVERGENCE_CORES", "2"))) as pool:
+            jobs = [pool.submit(point_figures, bench, corner, supply, posts[bench])
+                    for bench in arguments if bench != "--report" for corner, supply in POINTS]
+            for job in jobs:
+                job.result()
         results = {}
         for bench in BENCHES:
             for corner, _ in POINTS:

@@ -289,12 +289,12 @@ The spread is drawn over 4096 columns from a fixed seed: each column gets a Pois
 
    Readout-chain noise over 4096 model columns at each corner, with the 99.9th percentile (dotted) and the transistor estimate (dashed) (model bench, sign-off run named under Results, drawn by doc/plots.py).
 
-The model agrees with the transistor estimate within 1.5% at every corner (row model_agreement). The largest differences between shares are the bias lines, 4 to 8% low because vbn and vbp come from the same reference leg but are added as uncorrelated, and the amplifier, 3 to 5% high because one closed-loop pole stands in for a steeper roll-off above 3 MHz.
+The model agrees with the transistor estimate within 1.5% at every corner (row model_agreement). The largest differences between shares are the bias lines, 8 to 9% low because vbn and vbp come from the same reference leg but are added as uncorrelated, and the amplifier, about 4% high because one closed-loop pole stands in for a steeper roll-off above 3 MHz.
 
 Start-up
 --------
 
-The final taper bias is made by a replica of the pixel's reset channel that carries well under 1 nA. otter_bias starts it with a boost through a power-up window of about 18 us, and through the same window a switch across the column source's gate filter lets the filter follow vbn at once. Without it the 5.8 us filter left the column current drifting through the first rows. The reset loop itself holds no state, so no row needs priming: in the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver) the second row's read lies within 2 mV of the settled read (the mean of rows 9 to 12) at every corner (row startup_second_row), and vtaper lies within 3 mV of a bias block on steady supplies at the second row. The first row after rst_n compares a reset with a pixel level that no reset made, because the bench sets pd to 1.75 V before it, so its read is not a pixel value. The testbench solves its operating point at t = 0 with every column source at 0 V, where the two hold capacitors float behind switches that are off, so their voltage is stated there (.ic at 0 V). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run. doc/crossings.rst gives the same testbench at ss, -40 C, 3.6 V and at ff, 85 C, 3.0 V.
+The final taper bias is made by a replica of the pixel's reset channel that carries well under 1 nA. otter_bias starts it with a boost through a power-up window of about 18 us, and through the same window a switch across the column source's gate filter lets the filter follow vbn at once. Without it the 5.8 us filter left the column current drifting through the first rows. The reset loop itself holds no state, so no row needs priming: in the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver) the second row's read lies within 2 mV of the settled read (the mean of rows 9 to 12) at every corner (row startup_second_row), and vtaper lies within 3 mV of a bias block on steady supplies at the second row. The first row after rst_n compares a reset with a pixel level that no reset made, because the bench sets pd to 1.75 V before it, so its read is not a pixel value. The testbench solves its operating point at t = 0 with every column source at 0 V, where the two hold capacitors float behind switches that are off, so their voltage is stated there (.ic at 0 V). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run. The same testbench at ss, -40 C, 3.6 V and at ff, 85 C, 3.0 V reads the second row 1.16 and 1.31 mV from the settled read (doc/crossings.rst). The ff, 85 C, 3.0 V case sets the strength of the start-up boost, because the power-up window is shortest there.
 
 After a change of row_long every pixel still holds a reset made at the old row length. The reset level does not depend on the row length (rows row_time and two_pixel_dark_shift), so no read needs to be discarded.
 
@@ -323,7 +323,7 @@ The sequencer is placed and routed by the PDK's stock OpenROAD flow (flow/run.py
 Verification
 ------------
 
-``bash .ci/run`` runs pytest and then ``signoff run`` on signoff/otter_column.toml and signoff/otter_dsamp.toml. The benches run at three corners (tt at 3.3 V and 27 C, ss_cold with slow transistors at 3.0 V and -40 C, ff_hot with fast transistors at 3.6 V and 85 C, with the worst and best passives respectively), the reset rows over ten fixed-seed mismatch samples at every corner and the gain rows over ten at tt. The whole column runs with every analog block as transistors and the sequencer co-simulated in Icarus. Rows that name their own crossing (fast and hot at 3.0 V, slow and cold at 3.6 V) are listed with the results. ngspice has no periodic noise analysis, so every noise figure is a .noise estimate at fixed bias, and its devices are silent in transient. The transient figures are shown converged in the solver's tolerance in doc/convergence.rst, where the sequencer's edges are replayed so that the runs can go to reltol 1e-5: INL and the whole-column read error move by less than a tenth of their margins, while the row_time shift does not (2.19 to 2.21 mV at tt) and stays open.
+``bash .ci/run`` runs pytest and then ``signoff run`` on signoff/otter_column.toml and signoff/otter_dsamp.toml. The benches run at three corners (tt at 3.3 V and 27 C, ss_cold with slow transistors at 3.0 V and -40 C, ff_hot with fast transistors at 3.6 V and 85 C, with the worst and best passives respectively), the reset rows over ten fixed-seed mismatch samples at every corner and the gain rows over ten at tt. The whole column runs with every analog block as transistors and the sequencer co-simulated in Icarus. Rows that name their own crossing (fast and hot at 3.0 V, slow and cold at 3.6 V) are listed with the results. ngspice has no periodic noise analysis, so every noise figure is a .noise estimate at fixed bias, and its devices are silent in transient. The transient figures are shown converged in the solver's tolerance in doc/convergence.rst, where the sequencer's edges are replayed so that the runs can go to reltol 1e-5 at tt and at ss, -40 C, 3.6 V. Every figure of the co-simulated benches (row_time, two_pixel, image_lag, startup, linearity and frame) moves by less than a tenth of its margin where a row applies. At ss, -40 C, 3.6 V, where no two-pixel row applies, the two-pixel shift moved from 0.44 to 0.27 mV, slightly more than a tenth of its distance to 2 mV, and that item stays in signoff/pending.
 
 The sequencer is checked by two testbenches in Icarus. tb/otter_seq_tb.sv holds a reference model written from the row timing above and compares every output on every cycle over 5 us and 50 us rows in both ranges, rows started from idle and back to back, start withdrawn at the end of a row, inputs that change inside a row, and rst_n asserted in the middle of a row. tb/otter_seq_reset_tb.sv asserts rst_n with the clock stopped and running and with unknown or toggling inputs, and counts every unknown output after reset.
 

@@ -172,7 +172,7 @@ The first whole circuit was read as netlists and waveforms and rerun with ``sign
      - At ss, -40 C and 3.6 V a floating hold node wandered by up to 30 mV inside a valid window, so linearity read 1.18% INL.
      - serious (verification)
      - The wander came from the default sparse matrix solver. The transient benches were moved to KLU, which holds a floating hold node within 0.1 mV, and were made to read each held value as its average over the valid window and to fail when it drifts by more than 0.2 mV. The same runs showed the held output still settling for about 100 ns after hold_sig opens, so valid was moved two cycles later.
-     - project rows inl_ss_high_supply, row_time_ss_high_supply and function_ss_high_supply at ss, -40 C and 3.6 V, and doc/convergence.rst, which replays the sequencer's edges at reltol 1e-4 and 1e-5 at tt and at ss, -40 C and 3.6 V. With the lag network, the row_time shift moved by more than a tenth of its margin there (2.19 to 2.21 mV at tt, 3.77 to 4.06 mV at ss 3.6 V).
+     - project rows inl_ss_high_supply, row_time_ss_high_supply and function_ss_high_supply at ss, -40 C and 3.6 V, and doc/convergence.rst, which replays the sequencer's edges at reltol 1e-4 and 1e-5 at tt and at ss, -40 C and 3.6 V. With the lag network, the row_time shift moved by more than a tenth of its margin there (2.19 to 2.21 mV at tt, 3.77 to 4.06 mV at ss 3.6 V). With the flat loop it read 0.17 mV at tt and 0.11 mV at ss 3.6 V replayed at 1e-4, and moved by 0.01 and 0.10 mV at 1e-5.
    * - D7
      - hold_ref opened 50 ns after az against a 95 ns closed-loop time constant, so only about 41% of the az step reached out_ref.
      - minor
@@ -252,7 +252,7 @@ With every block built, the open row-time family was traced with ``signoff sim``
      - The lag network kept a memory of earlier rows. At ss_cold the open-loop OTA held rd 0.66 V above its settled level between resets, the hard reset pushed 21 mV into C_z, and a 5 us row left the pair's 2.6 to 3.8 us mode only 3.1 us to recover. The dark read of a 5 us row lay 3.3 mV from that of a 50 us row, C_z carried one pixel's level into the next pixel's row (5.38 mV), and the second row after power-up read 21.4 mV off.
      - serious
      - Flat-gain loop. R_z was returned from rd to rdref, which a per-column unity buffer of the replica loop's pd drives without ever switching. The lag capacitor, its hold switch, lag_en, its level shifter and the lag precharge were removed. The column source's gate filter was given a bypass through otter_bias's power-up window, because its 5.8 us time constant alone still left the second row 14 mV off at ss_cold.
-     - row_time, row_time_ss_high_supply, two_pixel_dark_shift and startup_second_row at every corner, row_time on the lowest-conductance mismatch sample at ss_cold and the start-up bench at two crossings (doc/crossings.rst)
+     - row_time, row_time_ss_high_supply, two_pixel_dark_shift and startup_second_row at every corner. row_time on the lowest-conductance of ten mismatch samples at ss_cold (1.82 nS) read 0.66 mV and moved by 0.02 mV from reltol 1e-4 to 1e-5, and the start-up bench read the second row 1.16 mV at ss, -40 C, 3.6 V and 1.31 mV at ff, 85 C, 3.0 V (``make corners-beyond``, doc/crossings.rst)
    * - W1
      - The rdref buffer's output resistance was in series with R_z and would have eaten the taper margin, about 1 deg for every 10 kOhm at the worst sample.
      - serious
