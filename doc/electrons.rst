@@ -37,4 +37,4 @@
      - 40.5
      - 52.9
 
-Source: linearity, readout_noise and reset_noise benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 6746a09 (2026-12-26).
+Source: linearity, readout_noise and reset_noise benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2b1d444 (2026-12-26).

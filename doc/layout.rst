@@ -95,7 +95,7 @@ signoff/otter_dsamp.toml (kind analog) judges the drawn cell: DRC with the kit's
 | own rules (layout/rules.py)     | pass, LU.b 14.96 um          | make rules                                          |
 +---------------------------------+------------------------------+-----------------------------------------------------+
 
-The column's rows that bear on the amplifier are in the results table of README.md, with the sign-off run that made them. In the sign-off run of commit 6746a09, the readout noise was 153 uV at tt against the specification's 300 uV, and the untrimmed offset at tt was -1.8 mV nominal and -4.7 to +2.2 mV over ten samples (mean and three sigma), with the extracted amplifier. Density and antenna rules are not run on this cell.
+The column's rows that bear on the amplifier are in the results table of README.md, with the sign-off run that made them. In the sign-off run of commit 2b1d444, the readout noise was 153 uV at tt against the specification's 300 uV, and the untrimmed offset at tt was -1.8 mV nominal and -4.7 to +2.2 mV over ten samples (mean and three sigma), with the extracted amplifier. Density and antenna rules are not run on this cell.
 
 Offset of the first extracted runs
 ----------------------------------

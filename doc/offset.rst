@@ -17,4 +17,4 @@
      - 
      - 
 
-Source: gain bench, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 6746a09 (2026-12-26).
+Source: gain bench, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2b1d444 (2026-12-26).
