@@ -13,12 +13,12 @@ import math
 import os
 import re
 import sys
-import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
 from model.column import CHARGE  # noqa: E402
+from model import runs  # noqa: E402
 from model.runs import SOURCE_WITH_AMPLIFIER, limit_text, view  # noqa: E402
 
 CONFIGS = ("otter_column", "otter_dsamp")
@@ -80,19 +80,6 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+
 
 class ResultsError(Exception):
     pass
-
-
-def load_config(name):
-    path = os.path.join(ROOT, "signoff", f"{name}.toml")
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    specs = list(config.get("spec", []))
-    included = config.get("include")
-    if included:
-        with open(os.path.join(ROOT, included), "rb") as handle:
-            locked = tomllib.load(handle)
-        specs = list(locked.get("spec", [])) + specs
-    return specs
 
 
 def read_values(folder):
@@ -192,7 +179,7 @@ def results_rows(build):
         values = read_values(folder)
         report, items, notes = read_report(folder)
         verdicts[config] = report["verdict"]
-        for spec in load_config(config):
+        for spec in runs.load_config(f"signoff/{config}.toml")["spec"]:
             entries = values.get(spec["name"], [])
             rows.append({
                 "name": spec["name"] if config == "otter_column" else f"{spec['name']} ({config})",
