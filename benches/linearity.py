@@ -5,7 +5,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from model.column import CHARGE
-from model.measure import MeasureError, best_fit_inl_pct, column, crossings, figure, held_read, read_table, run_dir, sample_at
+from model.measure import (MeasureError, best_fit_inl_pct, column, crossings, figure, held_read, pixel_swing, read_table,
+                           run_dir, sample_at)
 
 PRIMING_ROWS = 2
 EXPOSURES = np.arange(11) / 10
@@ -38,12 +39,12 @@ def main():
         raise MeasureError("linearity.dat: a read is not in the low range")
     output = np.array([held_read(time, held, start, stop) for start, stop in windows])
 
-    # pixel swing of the brightest exposure, from just before its light pulse to the row start
-    pd = column(table, "pd")
-    swing = sample_at(time, pd, rows[-1] - 160e-9)[0] - sample_at(time, pd, rows[-1])[0]
+    # pixel swing of the brightest exposure, between the two samples that its read takes
+    swing, (before, after) = pixel_swing(time, column(table, "pd"), column(table, "hold_ref_l"),
+                                         column(table, "hold_sig_l"), rows[-1])
 
-    # conversion gain from the same exposure's charge
-    pulse = (time >= rows[-1] - 160e-9) & (time <= rows[-1])
+    # conversion gain from the charge of the same span
+    pulse = (time >= before) & (time <= after)
     electrons = abs(np.trapezoid(column(table, "light")[pulse], time[pulse])) / CHARGE
     if electrons < 1e3:
         raise MeasureError(f"linearity.dat: the brightest exposure carries {electrons:.3g} electrons")

@@ -5,7 +5,8 @@ OTTER-Column linearity, low range over 11 exposures
 
 * rows start on the clock edges at t0 + n * 50 ns
 .param t0=175n row=5u
-.param i_full=77n
+* i_full takes pd down by the low range's 0.5 V at tt, on the pixel node's 14.1 fF
+.param i_full=64n
 
 * supplies, the column's own and the bench's
 vdda vdda 0 {vdd}
@@ -69,15 +70,17 @@ xrow row_sel_l row_rst_l row_taper_l sel rst vtaper vdrv vdrv_l 0 otter_row_driv
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_ref) v(out_sig) v(col) v(pd) v(row_sel_l) v(valid_a) v(range_l) i(vlight)
+save v(out_ref) v(out_sig) v(col) v(pd) v(row_sel_l) v(hold_ref_l) v(hold_sig_l) v(valid_a) v(range_l) i(vlight)
 tran 10n 65.6u
 let held = v(out_ref) - v(out_sig)
 let col = v(col)
 let pd = v(pd)
 let row_sel_l = v(row_sel_l)
+let hold_ref_l = v(hold_ref_l)
+let hold_sig_l = v(hold_sig_l)
 let valid_a = v(valid_a)
 let range_l = v(range_l)
 let light = i(vlight)
-wrdata linearity.dat held col pd row_sel_l valid_a range_l light
+wrdata linearity.dat held col pd row_sel_l hold_ref_l hold_sig_l valid_a range_l light
 .endc
 .end

@@ -51,6 +51,10 @@ Operating conditions
      -
      - 1 pF
      -
+   * - ramp of every supply and reference from 0 V at power-up
+     -
+     -
+     - 5 us
 
 The analog supply must not exceed 3.6 V, because the level shifters and the select switch see the full supply across gate and channel.
 
@@ -177,7 +181,7 @@ The row driver decodes row_rst and row_taper as follows: row_rst alone drives rs
 Reading the output
 ------------------
 
-The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5 us rows the window runs from cycle 98 of one row to cycle 6 of the next, 400 ns. valid rises two cycles after hold_sig opens, because the hold followers need about 100 ns to settle within 0.1 mV at ss, -40 C and 3.6 V (linearity bench, schematic). When no row follows, valid stays high until the next row starts. Outside the window out_ref follows the next row's auto-zero level and out_sig the next pixel.
+The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5 us rows the window runs from cycle 98 of one row to cycle 6 of the next, 400 ns. After the hold_sig switch opens, the hold followers need about 100 ns to settle the held difference within 0.1 mV, and they are slowest at the hot corners. valid rises two cycles after the hold_sig phase, about 87 ns after the switch opens, because the level shifter opens it about 13 ns late (Row timing). At the hot corners the held difference is then still settling by more than 0.1 mV, so an ADC that needs 0.1 mV must sample at least 15 ns after valid rises. The benches read each held value as its average over the window from 20 ns after valid rises. When no row follows, valid stays high until the next row starts. Outside the window out_ref follows the next row's auto-zero level and out_sig the next pixel.
 
 .. figure:: row_timing_tt.png
 
@@ -231,14 +235,14 @@ The readout-chain noise is referred to pd and covers the pixel follower, the col
 Conversion gain and noise in electrons
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The conversion gain at pd is taken from the linearity bench, as the pixel swing of its brightest exposure over that exposure's photocharge, read back from the photocurrent source. The readout-chain noise in electrons is the readout_noise figure at pd over the conversion gain. The reset noise in electrons is the noise charge that the feedback reset leaves on pd (reset_noise bench, feedback figure times the node capacitance of its ac reading). A read takes the reset of its own row and, in its signal sample, the reset of the same pixel one frame earlier, so both resets count and the total is ``sqrt(readout^2 + 2 reset^2)``. Telegraph noise of single traps is left out here and given by the noise model's spread.
+The conversion gain at pd is taken from the linearity bench, as the pixel swing of its brightest exposure over that exposure's photocharge, read back from the photocurrent source. pd is sampled where the read samples the column, at the previous row's hold_sig opening and at this row's hold_ref opening, so the pixel is selected at both ends and the step that its deselect puts on pd cancels against that of its next select. The readout-chain noise in electrons is the readout_noise figure at pd over the conversion gain. The reset noise in electrons is the noise charge that the feedback reset leaves on pd (reset_noise bench, feedback figure times the node capacitance of its ac reading). A read takes the reset of its own row and, in its signal sample, the reset of the same pixel one frame earlier, so both resets count and the total is ``sqrt(readout^2 + 2 reset^2)``. Telegraph noise of single traps is left out here and given by the noise model's spread.
 
 .. include:: electrons.rst
 
 Offset
 ~~~~~~
 
-The untrimmed offset is out_ref minus out_sig at a zero column step, from the gain bench at each corner, and over ten mismatch samples at tt as mean plus and minus three sigma. It arises after the column line, in the amplifier's switches and the hold stage, so it is the same for every pixel of a column and a dark reference of the column removes it.
+The offset of the column as used is its dark read, out_ref minus out_sig with its own pixel dark, given below for each range from the dark reads of the frame bench. The gain bench gives the high range's offset in another way. It drives the column from a step source through 10 kOhm, with no pixel reset between the two samples, and takes out_ref minus out_sig at zero column step at each corner, and over ten mismatch samples at tt as mean plus and minus three sigma. The two figures differ, because the offset depends on the column's path through the pixel reset and not only on its step. The frame bench has one pixel and no mismatch, so the spread of the dark read between columns and between the pixels of a column was not simulated.
 
 .. include:: offset.rst
 
@@ -294,7 +298,11 @@ The model agrees with the transistor estimate within 1.5% at every corner (row m
 Start-up
 --------
 
-The final taper bias is made by a replica of the pixel's reset channel that carries well under 1 nA. otter_bias starts it with a boost through a power-up window of about 18 us, and through the same window a switch across the column source's gate filter lets the filter follow vbn at once. Without it the 5.8 us filter left the column current drifting through the first rows. The reset loop itself holds no state, so no row needs priming: in the startup testbench (supplies ramped from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver) the second row's read lies within 2 mV of the settled read (the mean of rows 9 to 12) at every corner (row startup_second_row), and vtaper lies within 3 mV of a bias block on steady supplies at the second row. The first row after rst_n compares a reset with a pixel level that no reset made, because the bench sets pd to 1.75 V before it, so its read is not a pixel value. The testbench solves its operating point at t = 0 with every column source at 0 V, where the two hold capacitors float behind switches that are off, so their voltage is stated there (.ic at 0 V). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run. The same testbench at ss, -40 C, 3.6 V and at ff, 85 C, 3.0 V reads the second row 1.16 and 1.31 mV from the settled read (doc/crossings.rst). The ff, 85 C, 3.0 V case sets the strength of the start-up boost, because the power-up window is shortest there.
+The final taper bias is made by a replica of the pixel's reset channel that carries well under 1 nA. otter_bias starts it with a boost through a power-up window of about 18 us, and through the same window a switch across the column source's gate filter lets the filter follow vbn at once. Without it the 5.8 us filter left the column current drifting through the first rows. The window opens when the bias current appears part of the way up the supply ramp.
+
+Start-up is shown with the supplies ramped in 5 us, and the operating conditions allow no slower ramp. With that ramp no row needs priming, because the reset loop itself holds no state. In the startup testbench (every supply and reference ramped together from 0 V in 5 us, rst_n held for 30 us, then twelve dark low-range 5 us rows, KLU solver) the second row's read lies within 2 mV of the settled read (the mean of rows 9 to 12) at every corner (row startup_second_row), and vtaper lies within 3 mV of a bias block on steady supplies at the second row. The first row after rst_n compares a reset with a pixel level that no reset made, because the bench sets pd to 1.75 V before it, so its read is not a pixel value. The testbench solves its operating point at t = 0 with every column source at 0 V, where the two hold capacitors float behind switches that are off, so their voltage is stated there (.ic at 0 V). The testbench holds rst_n for 30 us after the supplies start to rise, and shorter holds were not run. The same testbench at ss, -40 C, 3.6 V and at ff, 85 C, 3.0 V reads the second row 1.16 and 1.31 mV from the settled read (doc/crossings.rst). The ff, 85 C, 3.0 V case sets the strength of the start-up boost, because the power-up window is shortest there.
+
+A 100 us ramp fails. The power-up window closes before the supplies are up, vtaper is still far below its operating point at the second row, and no read is valid until it has settled. The startup testbench runs the 5 us ramp only.
 
 After a change of row_long every pixel still holds a reset made at the old row length. The reset level does not depend on the row length (rows row_time and two_pixel_dark_shift), so no read needs to be discarded.
 
@@ -323,7 +331,7 @@ The sequencer is placed and routed by the PDK's stock OpenROAD flow (flow/run.py
 Verification
 ------------
 
-``bash .ci/run`` runs pytest and then ``signoff run`` on signoff/otter_column.toml and signoff/otter_dsamp.toml. The benches run at three corners (tt at 3.3 V and 27 C, ss_cold with slow transistors at 3.0 V and -40 C, ff_hot with fast transistors at 3.6 V and 85 C, with the worst and best passives respectively), the reset rows over ten fixed-seed mismatch samples at every corner and the gain rows over ten at tt. The whole column runs with every analog block as transistors and the sequencer co-simulated in Icarus. Rows that name their own crossing (fast and hot at 3.0 V, slow and cold at 3.6 V) are listed with the results. ngspice has no periodic noise analysis, so every noise figure is a .noise estimate at fixed bias, and its devices are silent in transient. The transient figures are shown converged in the solver's tolerance in doc/convergence.rst, where the sequencer's edges are replayed so that the runs can go to reltol 1e-5 at tt and at ss, -40 C, 3.6 V. Every figure of the co-simulated benches (row_time, two_pixel, image_lag, startup, linearity and frame) moves by less than a tenth of its margin where a row applies. At ss, -40 C, 3.6 V, where no two-pixel row applies, the two-pixel shift moved from 0.44 to 0.27 mV, slightly more than a tenth of its distance to 2 mV, and that item stays in signoff/pending.
+``bash .ci/run`` runs pytest and then ``signoff run`` on signoff/otter_column.toml and signoff/otter_dsamp.toml. The benches run at three corners (tt at 3.3 V and 27 C, ss_cold with slow transistors at 3.0 V and -40 C, ff_hot with fast transistors at 3.6 V and 85 C, with the worst and best passives respectively), the reset rows over ten fixed-seed mismatch samples at every corner and the gain rows over ten at tt. The whole column runs with every analog block as transistors and the sequencer co-simulated in Icarus. Rows that name their own crossing (fast and hot at 3.0 V, slow and cold at 3.6 V) are listed with the results. ngspice has no periodic noise analysis, so every noise figure is a .noise estimate at fixed bias, and its devices are silent in transient. The transient figures are shown converged in the solver's tolerance in doc/convergence.rst, where the sequencer's edges are replayed so that the runs can go to reltol 1e-5 at tt and at ss, -40 C, 3.6 V. Every figure of the co-simulated benches (row_time, two_pixel, image_lag, startup, linearity and frame) moves by less than a tenth of its margin where a row applies. At ss, -40 C, 3.6 V, where no two-pixel row applies, the two-pixel shift moved from 0.44 to 0.27 mV, slightly more than a tenth of its distance to 2 mV, and that item stays in signoff/pending. The linearity runs there used the bench's earlier full-scale exposure of 77 nA, about 0.6 V at pd, and were not repeated with the present 64 nA, so that item is in signoff/pending as well.
 
 The sequencer is checked by two testbenches in Icarus. tb/otter_seq_tb.sv holds a reference model written from the row timing above and compares every output on every cycle over 5 us and 50 us rows in both ranges, rows started from idle and back to back, start withdrawn at the end of a row, inputs that change inside a row, and rst_n asserted in the middle of a row. tb/otter_seq_reset_tb.sv asserts rst_n with the clock stopped and running and with unknown or toggling inputs, and counts every unknown output after reset.
 

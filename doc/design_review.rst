@@ -273,3 +273,8 @@ With every block built, the open row-time family was traced with ``signoff sim``
      - minor
      - Budget restated as about 0.57 nominal and 0.62 on the worst sample, with A between 3.1 and 3.6. The 0.6 stretch goal was expected to miss on the worst samples.
      - reset_noise_ratio and reset_noise_ratio_mismatch, ten samples at every corner
+   * - W5
+     - Datasheet claims held under fewer conditions than stated: start-up ramp, settling at valid, pd swing read across the deselect, offset without the pixel.
+     - minor
+     - Conditions stated, swing sampled with the pixel selected.
+     - linearity and frame benches

@@ -267,14 +267,18 @@ def column_tables(build, run):
     tables["electrons"] = (f"linearity, readout_noise and reset_noise benches, {source}", header,
                            [[label] + [fmt.format(value) for value in body[name]] for label, name, fmt in labels])
 
-    offsets = [["offset at zero column step, mV (gain)"] + [f"{at('gain', corner, 'offset_mv')[0]:.2f}" for corner in CORNERS]]
+    offsets = [["high range at zero column step, column driven by a step source through 10 kOhm, mV (gain)"]
+               + [f"{at('gain', corner, 'offset_mv')[0]:.2f}" for corner in CORNERS]]
     values = read_values(os.path.join(build, "otter_column")).get("offset", [])
     spread = sorted(value for where, value in values if where.startswith("tt"))
     if len(spread) != 2:
         raise ResultsError("the offset row holds no mean plus and minus three sigma at tt")
-    offsets.append(["mean minus and plus three sigma over ten mismatch samples, mV",
+    offsets.append(["mean minus and plus three sigma of the same over ten mismatch samples, mV",
                     f"{spread[0]:.2f} to {spread[1]:.2f}", "", ""])
-    tables["offset"] = (f"gain bench, {source}", header, offsets)
+    for name in ("high", "low"):
+        offsets.append([f"dark read of the column with its pixel, {name} range, mV (frame)"]
+                       + [f"{at('frame', corner, f'dark_read_{name}_mv')[0]:.2f}" for corner in CORNERS])
+    tables["offset"] = (f"gain and frame benches, {source}", header, offsets)
 
     light = lag_current()
     lag = {name: [] for name in ("measured", "second", "formula")}

@@ -308,6 +308,20 @@ def crossings(time, values, rising=True, after=None):
     return found if after is None else found[found > after]
 
 
+def pixel_swing(time, pd, hold_ref, hold_sig, row_start):
+    """Fall of pd from the last hold_sig opening before a row to that row's hold_ref opening, and those two times.
+
+    The pixel is selected at both times, so the steps that its deselect and select put on pd cancel.
+    """
+    before = crossings(time, hold_sig, rising=False)
+    before = before[before < row_start]
+    after = crossings(time, hold_ref, rising=False, after=row_start)
+    if len(before) == 0 or len(after) == 0:
+        raise MeasureError("no hold_sig opening before the row or no hold_ref opening after its start")
+    fall = sample_at(time, pd, before[-1])[0] - sample_at(time, pd, after[0])[0]
+    return float(fall), (float(before[-1]), float(after[0]))
+
+
 def run_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

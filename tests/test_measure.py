@@ -270,6 +270,36 @@ def test_crossings_tell_rising_from_falling():
     assert measure.crossings(time, wave, after=2.0) == pytest.approx([5.05])
 
 
+def row_of_pd(exposure):
+    """One 5 us row's end and the next row's start, 1 ns steps, cycle 0 of the next row at 5 us."""
+    time = np.arange(0, 6e-6, 1e-9)
+    hold_sig = 1.2 * ((time > 0.7e-6) & (time < 4.8e-6))
+    hold_ref = 1.2 * ((time > 5.3e-6) & (time < 5.65e-6))
+    # light from cycle 97 to 99.6, deselect at cycle 98 lifts pd, select at cycle 0 lowers it again
+    light = exposure * np.clip((time - 4.85e-6) / 130e-9, 0, 1)
+    select = 0.093 * ((time >= 4.9e-6) & (time < 5.0e-6))
+    return time, 1.75 - light + select, hold_ref, hold_sig
+
+
+def test_pixel_swing_leaves_out_the_select_steps():
+    time, pd, hold_ref, hold_sig = row_of_pd(0.5)
+    swing, (before, after) = measure.pixel_swing(time, pd, hold_ref, hold_sig, 5.0e-6)
+    assert swing == pytest.approx(0.5, abs=1e-6)
+    assert (before, after) == pytest.approx((4.8e-6, 5.65e-6), abs=1e-9)
+
+    # read from before the light to the row start, the deselect step is taken off the same exposure
+    assert measure.sample_at(time, pd, 4.84e-6)[0] - measure.sample_at(time, pd, 4.999e-6)[0] < 0.42
+
+    time, pd, hold_ref, hold_sig = row_of_pd(0.0)
+    assert measure.pixel_swing(time, pd, hold_ref, hold_sig, 5.0e-6)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pixel_swing_needs_both_samples():
+    time, pd, hold_ref, hold_sig = row_of_pd(0.5)
+    with pytest.raises(measure.MeasureError, match="no hold_sig opening"):
+        measure.pixel_swing(time, pd, hold_ref, hold_sig, 0.5e-6)
+
+
 def test_noise_density_file_must_be_whole(tmp_path):
     bench = readout
     with pytest.raises(measure.MeasureError, match="no such file"):

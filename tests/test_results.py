@@ -11,7 +11,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # figures by bench, the same at every corner unless a corner is named
 FIGURES = {
     "frame": {"out_ref_high_v": 2.25, "out_sig_dark_high_v": 2.24, "out_sig_full_high_v": 1.24, "out_ref_low_v": 2.3,
-              "out_sig_dark_low_v": 2.29, "out_sig_full_low_v": 1.79, "power_uw": 290.0},
+              "out_sig_dark_low_v": 2.29, "out_sig_full_low_v": 1.79, "power_uw": 290.0,
+              "dark_read_high_mv": {"tt": 0.8, "ss_cold": 1.2, "ff_hot": 0.4}, "dark_read_low_mv": -0.1},
     "linearity": {"conversion_gain_uv": 10.0, "full_well_ke": 50.0},
     "readout_noise": {"pixel_uv": 100.0},
     # 160.2 uV on 10 fF is 10 electrons
@@ -64,6 +65,12 @@ def test_offset_spread_in_order(tmp_path):
     for offsets in ((-4.0, 2.0), (2.0, -4.0)):
         tables = results.column_tables(str(build(tmp_path / str(offsets[0]), offsets=offsets)), "a run")
         assert row(tables["offset"], "mean minus")[1] == "-4.00 to 2.00"
+
+
+def test_dark_reads_beside_the_offset(tmp_path):
+    tables = results.column_tables(str(build(tmp_path)), "a run")
+    assert row(tables["offset"], "dark read of the column with its pixel, high range")[1:] == ["0.80", "1.20", "0.40"]
+    assert row(tables["offset"], "dark read of the column with its pixel, low range")[1:] == ["-0.10"] * 3
 
 
 def test_missing_figure_fails(tmp_path):
