@@ -181,7 +181,7 @@ The row driver decodes row_rst and row_taper as follows: row_rst alone drives rs
 Reading the output
 ------------------
 
-The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5 us rows the window runs from cycle 98 of one row to cycle 6 of the next, 400 ns. After the hold_sig switch opens, the hold followers need about 100 ns to settle the held difference within 0.1 mV, and they are slowest at the hot corners. valid rises two cycles after the hold_sig phase, about 87 ns after the switch opens, because the level shifter opens it about 13 ns late (Row timing). At the hot corners the held difference is then still settling by more than 0.1 mV, so an ADC that needs 0.1 mV must sample at least 15 ns after valid rises. The benches read each held value as its average over the window from 20 ns after valid rises. When no row follows, valid stays high until the next row starts. Outside the window out_ref follows the next row's auto-zero level and out_sig the next pixel.
+The ADC must sample out_ref minus out_sig while valid is high. In back-to-back 5 us rows the window runs from cycle 98 of one row to cycle 6 of the next, 400 ns. After the hold_sig switch opens, the hold followers need about 100 ns to settle the held difference within 0.1 mV, and they are slowest at the hot corners. valid rises two cycles after the hold_sig phase ends, about 87 ns after the switch opens, because the level shifter opens it about 13 ns late (Row timing). At the hot corners the held difference is then still settling by more than 0.1 mV, so an ADC that needs 0.1 mV must sample at least 15 ns after valid rises. The benches read the held difference 20 ns or more after valid rises. When no row follows, valid stays high until the next row starts. Outside the window out_ref follows the next row's auto-zero level and out_sig the next pixel.
 
 .. figure:: row_timing_tt.png
 
@@ -224,7 +224,7 @@ The column line drives the double-sampling amplifier through its sampling capaci
 
 While az is closed the amplifier sits in unity feedback at vcm and Cs samples the column's signal level. hold_ref tracks out and opens with the az charge on it. The pixel is then reset, out moves by the gain times the column's step from its signal level to its reset level, and hold_sig opens on that level. The held difference out_ref minus out_sig is therefore the gain times the column's change, free of the amplifier's offset and of the charge that az leaves on its input. Each hold capacitor is 1 pF and is read through a pMOS source follower (6 uA) into 1 pF of ADC load.
 
-The column-to-output gain is 3.98 in the high range and 0.999 in the low range, and the low-range read departs from a straight line by 0.48 to 0.61% of the 0.5 V pixel swing over the corners (results table). The gain error is set by the amplifier's finite loop gain and the parasitic capacitance at its input, and the noise model below gives it from the amplifier's own loop gain.
+The column-to-output gain is 3.98 in the high range and 0.999 in the low range, and the low-range read departs from a straight line by at most 0.36% of the 0.5 V pixel swing at every corner (results table). The linearity bench's eleven exposures are even steps of charge from dark to the exposure that takes pd down by 0.494 to 0.507 V over the corners. The gain error is set by the amplifier's finite loop gain and the parasitic capacitance at its input, and the noise model below gives it from the amplifier's own loop gain.
 
 .. figure:: gain_inl.png
 

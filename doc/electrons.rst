@@ -9,21 +9,21 @@
      - ss_cold
      - ff_hot
    * - conversion gain at pd, uV per electron (linearity)
-     - 9.68
-     - 9.72
-     - 9.60
+     - 11.38
+     - 11.24
+     - 11.53
    * - charge of the brightest exposure, thousand electrons (linearity)
-     - 52.9
-     - 52.9
-     - 52.9
+     - 43.9
+     - 43.9
+     - 43.9
    * - readout-chain noise at pd, uV (readout_noise)
      - 153
      - 127
      - 178
    * - readout-chain noise, electrons
-     - 15.8
-     - 13.1
-     - 18.5
+     - 13.5
+     - 11.3
+     - 15.4
    * - feedback-reset noise charge over C_node, uV (reset_noise)
      - 273
      - 233
@@ -33,8 +33,8 @@
      - 27.1
      - 35.0
    * - total noise of a read, sqrt(readout^2 + 2 reset^2), electrons
-     - 47.4
-     - 40.5
-     - 52.9
+     - 46.6
+     - 39.9
+     - 51.9
 
-Source: linearity, readout_noise and reset_noise benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2b1d444 (2026-12-26).
+Source: linearity, readout_noise and reset_noise benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26).

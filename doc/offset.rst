@@ -8,13 +8,21 @@
      - tt
      - ss_cold
      - ff_hot
-   * - offset at zero column step, mV (gain)
+   * - high range at zero column step, column driven by a step source through 10 kOhm, mV (gain)
      - -1.84
      - -1.49
      - -1.95
-   * - mean minus and plus three sigma over ten mismatch samples, mV
+   * - mean minus and plus three sigma of the same over ten mismatch samples, mV
      - -4.72 to 2.16
      - 
      - 
+   * - dark read of the column with its pixel, high range, mV (frame)
+     - 1.68
+     - 1.17
+     - 1.92
+   * - dark read of the column with its pixel, low range, mV (frame)
+     - 0.08
+     - 0.04
+     - 0.11
 
-Source: gain bench, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2b1d444 (2026-12-26).
+Source: gain and frame benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26).

@@ -1,6 +1,6 @@
 .. written by doc/results.py from the sign-off run named below, do not edit by hand
 
-Every figure in these tables comes from `bash .ci/run` on a clean clone of commit 2b1d444 (2026-12-26). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
+Every figure in these tables comes from `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +106,9 @@ Every figure in these tables comes from `bash .ci/run` on a clean clone of commi
      - met
    * - inl: low-range integral nonlinearity, best-fit line over 11 exposure levels, in percent of the 0.5 V pixel swing
      - at most 1 %
-     - 0.505
-     - 0.6137
-     - 0.4853
+     - 0.3548
+     - 0.3534
+     - 0.3524
      - schematic with the extracted amplifier
      - met
    * - reset_loop_pm: phase margin of the reset loop at the end of the taper
@@ -289,7 +289,7 @@ Every figure in these tables comes from `bash .ci/run` on a clean clone of commi
    * - inl_ss_high_supply: low-range integral nonlinearity at ss, -40 C and 3.6 V
      - at most 1 %
      - 
-     - 0.6343 (vdd=3.6)
+     - 0.3531 (vdd=3.6)
      - 
      - schematic with the extracted amplifier
      - met
@@ -438,13 +438,13 @@ The same run printed these figures, which have no row of their own.
      - 253
      - 327
    * - pixel swing of the brightest exposure, V (linearity)
-     - 0.511
-     - 0.514
-     - 0.508
+     - 0.500
+     - 0.494
+     - 0.507
    * - conversion gain at pd / at the low-range output, uV per electron (linearity)
-     - 9.68 / 9.00
-     - 9.72 / 8.85
-     - 9.60 / 9.16
+     - 11.38 / 9.06
+     - 11.24 / 8.92
+     - 11.53 / 9.21
 
 The sequencer's benches run once, with no analog corner.
 

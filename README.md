@@ -18,7 +18,7 @@ OTTER-Column is a low-noise pixel column readout IP for IHP SG13G2. One 3T photo
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 2b1d444 (2026-12-26). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
 
 signoff ended PASS for otter_column and PASS for otter_dsamp. Rows that are missed are listed in signoff/pending, with their reasons.
 
@@ -37,7 +37,7 @@ signoff ended PASS for otter_column and PASS for otter_dsamp. Rows that are miss
 | gain_low_mismatch: low-range gain over ten fixed-seed mismatch samples at typical | at least 0.98, at most 1.02 | 0.998 (10 samples) |  |  | schematic with the extracted amplifier | met |
 | offset: untrimmed offset of the held differential output at zero column step, reported as mean plus and minus three sigma | reported | -4.725 to 2.165 (3sigma of 10 samples) |  |  | schematic with the extracted amplifier | reported |
 | row_time: full dark low-range read in a 5 us row against the same read in a 50 us row, absolute difference | at most 2 mV | 0.1819 | 0.03837 | 0.506 | schematic with the extracted amplifier | met |
-| inl: low-range integral nonlinearity, best-fit line over 11 exposure levels, in percent of the 0.5 V pixel swing | at most 1 % | 0.505 | 0.6137 | 0.4853 | schematic with the extracted amplifier | met |
+| inl: low-range integral nonlinearity, best-fit line over 11 exposure levels, in percent of the 0.5 V pixel swing | at most 1 % | 0.3548 | 0.3534 | 0.3524 | schematic with the extracted amplifier | met |
 | reset_loop_pm: phase margin of the reset loop at the end of the taper | at least 55 deg | 94.44 | 94.7 | 94.61 | schematic | met |
 | reset_loop_pm_taper: worst phase margin of the reset loop over the taper, from the reset switch fully on to the final taper bias | at least 30 deg | 36.03 | 34.04 | 37.03 | schematic | met |
 | replica_loop_pm: phase margin of the replica loop that sets the final taper bias | at least 45 deg | 87.64 | 87.83 | 87.27 | schematic | met |
@@ -63,7 +63,7 @@ signoff ended PASS for otter_column and PASS for otter_dsamp. Rows that are miss
 | two_pixel_dark_shift: dark low-range read in a 5 us row against a 50 us row, two pixels alternating rows on one column with one follower offset by 20 mV, worse pixel | at most 2 mV | 0.1774 | 0.1833 | 0.4111 | schematic with the extracted amplifier | met |
 | image_lag: dark low-range read of the 5 us row after one lit by 9.3 pA from before its reset until rst leaves vtaper, against the dark read before the lit row, absolute difference | at most 2 mV | 0.2987 | 0.3937 | 0.2722 | schematic with the extracted amplifier | met |
 | power_bias_share: reported: static power of otter_bias, which sits in every column, at its operating point in a read; the power bench prints every block's share | reported | 148.6 | 130.6 | 168.1 | schematic with the extracted amplifier | reported |
-| inl_ss_high_supply: low-range integral nonlinearity at ss, -40 C and 3.6 V | at most 1 % |  | 0.6343 (vdd=3.6) |  | schematic with the extracted amplifier | met |
+| inl_ss_high_supply: low-range integral nonlinearity at ss, -40 C and 3.6 V | at most 1 % |  | 0.3531 (vdd=3.6) |  | schematic with the extracted amplifier | met |
 | row_time_ss_high_supply: dark low-range read in a 5 us row against a 50 us row at ss, -40 C and 3.6 V | at most 2 mV |  | 0.1699 (vdd=3.6) |  | schematic with the extracted amplifier | met |
 | function_ss_high_supply: whole-column read at ss, -40 C and 3.6 V | at most 5 % |  | 0.3952 (vdd=3.6) |  | schematic with the extracted amplifier | met |
 | ds_amp_pm (otter_dsamp): phase margin of the drawn amplifier in its capacitor network, worse of the two ranges | at least 60 deg | 76.43 | 78.17 | 75.11 | extracted | met |
@@ -100,8 +100,8 @@ The same run printed these figures, which have no row of their own.
 | hold load vsd minus vdsat at the highest held level, V (frame) | 0.85 | 0.45 | 1.25 |
 | vtaper against taper_raw at the end of the taper, mV (frame) | -0.8 | -4.6 | 2.0 |
 | power at the corner, uW (frame) | 289 | 253 | 327 |
-| pixel swing of the brightest exposure, V (linearity) | 0.511 | 0.514 | 0.508 |
-| conversion gain at pd / at the low-range output, uV per electron (linearity) | 9.68 / 9.00 | 9.72 / 8.85 | 9.60 / 9.16 |
+| pixel swing of the brightest exposure, V (linearity) | 0.500 | 0.494 | 0.507 |
+| conversion gain at pd / at the low-range output, uV per electron (linearity) | 11.38 / 9.06 | 11.24 / 8.92 | 11.53 / 9.21 |
 
 The sequencer's benches run once, with no analog corner.
 
@@ -114,7 +114,7 @@ The sequencer's benches run once, with no analog corner.
 | output mismatches against the reference model (sequencer_bench) | 0 |
 | unknown outputs after reset (sequencer_reset) | 0 |
 
-`.ci/run` took 1057 s on 8 cores.
+`.ci/run` took 1165 s on 8 cores.
 
 <!-- end of results -->
 
