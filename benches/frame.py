@@ -55,7 +55,7 @@ def main():
         # both outputs move together by a few mV in the window, so only their difference is held to 0.2 mV
         out_ref = held_read(time, wave["out_ref"], start + 20e-9, stop - 20e-9, drift_limit=10e-3)
         out_sig = held_read(time, wave["out_sig"], start + 20e-9, stop - 20e-9, drift_limit=10e-3)
-        levels[high_range].append((abs(held), held, out_ref, out_sig))
+        levels[high_range].append((held, out_ref, out_sig))
 
         # headroom over the read, from the signal phase to hold_sig opening
         read = (time >= ref_track[row]) & (time <= sig_open[row])
@@ -91,7 +91,7 @@ def main():
     for high_range, name in ((True, "high"), (False, "low")):
         if not levels[high_range]:
             raise MeasureError(f"frame.dat: no read in the {name} range")
-        _, dark, out_ref, out_sig = min(levels[high_range])
+        dark, out_ref, out_sig = min(levels[high_range], key=lambda level: abs(level[0]))
         figure(f"out_ref_{name}_v", out_ref)
         figure(f"out_sig_dark_{name}_v", out_sig)
         figure(f"out_sig_full_{name}_v", out_sig - FULL_SCALE[high_range])
