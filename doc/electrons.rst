@@ -37,4 +37,4 @@
      - 39.9
      - 51.9
 
-Source: linearity, readout_noise and reset_noise benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26).
+Source: linearity, readout_noise and reset_noise benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit b0a0209 (2026-12-26).

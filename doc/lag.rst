@@ -21,4 +21,4 @@
      - 0.007
      - 0.009
 
-Source: image_lag and reset_loop benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26).
+Source: image_lag and reset_loop benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit b0a0209 (2026-12-26).

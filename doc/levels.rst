@@ -33,4 +33,4 @@
      - 1.916
      - 1.677
 
-Source: frame bench, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26).
+Source: frame bench, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit b0a0209 (2026-12-26).

@@ -25,4 +25,4 @@
      - 0.04
      - 0.11
 
-Source: gain and frame benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26).
+Source: gain and frame benches, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit b0a0209 (2026-12-26).

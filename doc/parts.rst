@@ -41,4 +41,4 @@
      - 253.5
      - 327.2
 
-Source: power bench at each block's operating point, and frame bench, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26).
+Source: power bench at each block's operating point, and frame bench, schematic with the extracted amplifier, `bash .ci/run` on a clean clone of commit b0a0209 (2026-12-26).

@@ -1,6 +1,6 @@
 .. written by doc/results.py from the sign-off run named below, do not edit by hand
 
-Every figure in these tables comes from `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
+Every figure in these tables comes from `bash .ci/run` on a clean clone of commit b0a0209 (2026-12-26). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ OTTER-Column is a low-noise pixel column readout IP for IHP SG13G2. One 3T photo
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 2d42a5c (2026-12-26). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
+Every figure below comes from `bash .ci/run` on a clean clone of commit b0a0209 (2026-12-26). They are simulations in ngspice with the PDK's models, except where the source says model, RTL or routed layout. Every bench that contains otter_dsamp simulates its extracted netlist, and the other analog blocks are schematics with junction areas and estimated wire loads. A mismatch row gives the worst of its fixed-seed samples at each corner, and a row that names its own supply gives it in parentheses.
 
 signoff ended PASS for otter_column and PASS for otter_dsamp. Rows that are missed are listed in signoff/pending, with their reasons.
 
@@ -114,7 +114,7 @@ The sequencer's benches run once, with no analog corner.
 | output mismatches against the reference model (sequencer_bench) | 0 |
 | unknown outputs after reset (sequencer_reset) | 0 |
 
-`.ci/run` took 1165 s on 8 cores.
+`.ci/run` took 1282 s on 8 cores.
 
 <!-- end of results -->
 
